@@ -1,0 +1,31 @@
+Gumbal ac: differential gain and input match
+* ---------------------------------------------------------------------------
+* ac.sp    Gain and S11 from 0.4 to 2.5 GHz
+* ---------------------------------------------------------------------------
+.include lna/gumbal_core.spice
+.include lna/gumbal_bias.spice
+.include lna/gumbal_sf.spice
+.include lna/gumbal_lna.spice
+.include benches/fixture.spice
+
+Vsup   VDD    0      {vdd}
+Ven    ENABLE 0      {vdd}
+Ren    ENABLE EN     1k
+Vrf    PORT   0      dc 0 ac 1
+Rsrc   PORT   SOURCE 50
+
+.control
+set num_threads=1
+ac lin 85 0.4e9 2.5e9
+
+* S11 at the port behind the 50 ohm source
+let zin  = v(SOURCE)/(-i(Vrf))
+let s11  = db((zin - 50)/(zin + 50))
+let gain = db(v(OUTP) - v(OUTN)) - db(v(RFIN))
+
+let gain_min = vecmin(gain)
+let s11_max  = vecmax(s11)
+echo "gain_min_db = $&gain_min"
+echo "s11_max_db = $&s11_max"
+.endc
+.end

@@ -1,0 +1,243 @@
+* ---------------------------------------------------------------------------
+* gumbal_bias.spice    Constant-gm bias, replicas and enable
+* ---------------------------------------------------------------------------
+* Fingers are 5 um wide unless noted, junction areas as in gumbal_core.
+* A mirror unit is one pfet finger, w=5 l=0.5, at 5 uA.
+
+.subckt gumbal_bias IBIAS EN SINKBIAS CGBIAS CSBIAS CASBIAS SFGATE SFSINK
++ VDD VSS
+
+* ---------------------------------------------------------------------------
+* Enable logic
+* ---------------------------------------------------------------------------
+* EN to ENB, minimum inverters
+XMen1n   ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen1p   ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++        ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ENB to ENH, gates of the pfet clamps
+XMen2n   ENH ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen2p   ENH ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++        ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CG gate driver, no DC load
+XMcgdn   CGDRIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcgdp   CGDRIVE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++        ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* follower gate driver, its own inverter to keep the RF nets apart
+XMsfdn   SFDRIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsfdp   SFDRIVE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++        ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------------------
+* Constant-gm core
+* ---------------------------------------------------------------------------
+* 10 uA per branch, K = 4. L = 2 keeps both nfets in strong inversion
+* (about 0.2 V overdrive) at every corner, so gm follows 1/Rcore.
+XMcore1  NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++        ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcore2  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++        ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcore3  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++        ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcore4  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++        ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcore5  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++        ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 8.5 kohm, the same poly as the core resistors
+XRcore   CORESRC VSS sky130_fd_pr__res_generic_po w=1 l=169.5
+
+* two units per branch
+XMcorep1 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2
++        ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMcorep2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2
++        ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* ---------------------------------------------------------------------------
+* Start-up
+* ---------------------------------------------------------------------------
+* While NBIAS is low, the weak pull-up holds KICK high and XMkick pulls
+* PBIAS down. Once the core runs, XMsense holds KICK near VSS. The pull-up
+* is gated by ENB, so the circuit also starts when EN rises with VDD.
+
+* about 1 uA when on
+XMweak   KICK ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* many times the pull-up, so KICK stays below 20 mV when running
+XMsense  KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
++        ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* long enough to keep its leakage out of PBIAS
+XMkick   PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------------------
+* CG sink replica
+* ---------------------------------------------------------------------------
+* 19 units for 1:20. The extra unit makes up for the lower drain voltage of
+* the main sink.
+XMsinkp  SINKREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=95 l=0.5 nf=19
++        ad=14.5 as=14.5 pd=105.8 ps=105.8
+
+* one 5 um finger of the sink at its length and density
+XMsinkr  SINKREF SINKREF SINKREFSRC VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1
++        ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* 4 kohm, 20 x 200 ohm
+XRsinkr  SINKREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=161.33
+
+* ---------------------------------------------------------------------------
+* CS replica
+* ---------------------------------------------------------------------------
+* 35 units, 1:40 of the 7 mA CS
+XMcsp    CSREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35
++        ad=26.1 as=26.1 pd=190.44 ps=190.44
+
+* cascode copy, 1:40, closes the diode loop so that the CS copy drain
+* sits at CASSRC as in the core
+XMcsc    CSREF CASBIAS CSREFD VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1
++        ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* CS copy, 1:40, in 4 um fingers
+XMcsr    CSREFD CSREF CSREFSRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
++        ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* code 8 degeneration at 40 times: fixed branch 260 ohm, weight-8 branch
+* 195 ohm with a 1:40 copy of its switch
+XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=10.486
+XRcsseg  CSREFSRC CSREFSEG sky130_fd_pr__res_generic_po w=2 l=7.865
+XMcssw   CSREFSEG VDD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1
++        ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ---------------------------------------------------------------------------
+* Cascode bias
+* ---------------------------------------------------------------------------
+* 9 units, 45 uA
+XMcasp   CASREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=9
++        ad=7.25 as=7.25 pd=52.9 ps=52.9
+
+* 1.5 um at the density of the 240 um cascode
+XMcasr   CASREF CASREF CASREFSRC VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
++        ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* 7 kohm puts CASSRC near 0.32 V. With the core current, I*R follows the
+* core overdrive and so the CS saturation voltage.
+XRcasr   CASREFSRC VSS sky130_fd_pr__res_generic_po w=1 l=137.1
+
+* ---------------------------------------------------------------------------
+* Follower sink replica
+* ---------------------------------------------------------------------------
+* IBIAS diode, four 2 um fingers at 5 uA each
+XMibd    IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4
++        ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* two fingers, 10 uA
+XMibm    SFPGATE IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2
++        ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* two units in, 11 out for 1:32. The extra unit makes up for the low drain
+* voltage of XMsfp.
+XMsfpd   SFPGATE SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2
++        ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsfp    SFREF SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=11
++        ad=8.7 as=8.7 pd=63.48 ps=63.48
+
+* half a sink finger at its length and density
+XMsfr    SFREF SFREF SFREFSRC VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 nf=1
++        ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* 5.76 kohm, 32 x 180 ohm
+XRsfr    SFREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=232.31
+
+* ---------------------------------------------------------------------------
+* Disable clamps
+* ---------------------------------------------------------------------------
+* minimum switches, they carry only the node charge (and the outside
+* 20 uA on IBIAS)
+XMoffnb  NBIAS   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffkk  KICK    ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffsk  SINKREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffcs  CSREF   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffca  CASREF  ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffsf  SFREF   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffib  IBIAS   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffpb  PBIAS   ENH VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffsp  SFPGATE ENH VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------------------
+* Output filters
+* ---------------------------------------------------------------------------
+* Corners at ss_cold, with the loads that the core and followers hang on
+* each line, are 0.85 to 1.05 MHz. MIM bottom plates go to VSS.
+
+* 100 kohm and 1.2 pF
+XRfsink  SINKREF SINKBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=99.6
+XCfsink  SINKBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+
+* 15 kohm and 1 pF, because the 20 kohm and 5 pF in the core already
+* set most of this corner
+XRfcs    CSREF CSBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=14.1
+XCfcs    CSBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+XRfcas   CASREF CASBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=99.6
+XCfcas   CASBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+
+XRfsf    SFREF SFSINK VSS sky130_fd_pr__res_high_po w=0.35 l=99.6
+XCfsf    SFSINK VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+
+* 60 kohm into the 2 pF that the core places on CGBIAS
+XRfcg    CGDRIVE CGBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=59.4
+
+* 60 kohm and 1 pF
+XRfsg    SFDRIVE SFGATE VSS sky130_fd_pr__res_high_po w=0.35 l=59.4
+XCfsg    SFGATE VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+* Half of each resistor's poly to substrate (0.106 fF/um2) on its live end,
+* and routing. They go when the cell is drawn and extracted.
+Cw_nbias      NBIAS      VSS 5f
+Cw_pbias      PBIAS      VSS 20f
+Cw_coresrc    CORESRC    VSS 10f
+Cw_kick       KICK       VSS 2f
+Cw_sinkref    SINKREF    VSS 7f
+Cw_sinkrefsrc SINKREFSRC VSS 21f
+Cw_csref      CSREF      VSS 5f
+Cw_csrefd     CSREFD     VSS 2f
+Cw_csrefsrc   CSREFSRC   VSS 3f
+Cw_csrefseg   CSREFSEG   VSS 1f
+Cw_casref     CASREF     VSS 7f
+Cw_casrefsrc  CASREFSRC  VSS 8f
+Cw_ibias      IBIAS      VSS 5f
+Cw_sfpgate    SFPGATE    VSS 5f
+Cw_sfref      SFREF      VSS 7f
+Cw_sfrefsrc   SFREFSRC   VSS 25f
+Cw_enb        ENB        VSS 5f
+Cw_enh        ENH        VSS 5f
+Cw_cgdrive    CGDRIVE    VSS 3f
+Cw_sfdrive    SFDRIVE    VSS 3f
+Cw_sinkbias   SINKBIAS   VSS 2f
+Cw_csbias     CSBIAS     VSS 1f
+Cw_casbias    CASBIAS    VSS 2f
+Cw_sfsink     SFSINK     VSS 2f
+Cw_cgbias     CGBIAS     VSS 1f
+Cw_sfgate     SFGATE     VSS 1f
+
+.ends gumbal_bias

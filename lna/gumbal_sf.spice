@@ -1,0 +1,47 @@
+* ---------------------------------------------------------------------------
+* gumbal_sf.spice    AC-coupled source-follower output pair
+* ---------------------------------------------------------------------------
+* Fingers are 5 um wide, junction areas as in gumbal_core.
+
+.subckt gumbal_sf INP INN OUTP OUTN GATEBIAS SINKBIAS VDD VSS
+
+* ---------------------------------------------------------------------------
+* OUTP follower
+* ---------------------------------------------------------------------------
+* 0.5 pF coupling, 20 times the follower input; bottom plate on the gate
+XCcp    INP GATEP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XRgp    GATEBIAS GATEP VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
+
+* gm near 20 mS at 1.7 mA into 200 fF
+XMfp    VDD GATEP OUTP VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
++       ad=14.5 as=15.95 pd=105.8 ps=116.38
+
+* 180 ohm degeneration keeps the sink noise well below the follower's, and
+* the gate stays near 1.25 V at ss_cold
+XMsp    OUTP SINKBIAS SINKP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
++       ad=11.6 as=13.05 pd=84.64 ps=95.22
+XRsp    SINKP VSS sky130_fd_pr__res_generic_po w=4 l=14.7
+
+* ---------------------------------------------------------------------------
+* OUTN follower
+* ---------------------------------------------------------------------------
+XCcn    INN GATEN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XRgn    GATEBIAS GATEN VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
+XMfn    VDD GATEN OUTN VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
++       ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMsn    OUTN SINKBIAS SINKN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
++       ad=11.6 as=13.05 pd=84.64 ps=95.22
+XRsn    SINKN VSS sky130_fd_pr__res_generic_po w=4 l=14.7
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+* MIM bottom plates (about 4 fF each), poly to substrate and routing
+Cw_gatep GATEP VSS 8f
+Cw_gaten GATEN VSS 8f
+Cw_outp  OUTP  VSS 15f
+Cw_outn  OUTN  VSS 15f
+Cw_sinkp SINKP VSS 5f
+Cw_sinkn SINKN VSS 5f
+
+.ends gumbal_sf
