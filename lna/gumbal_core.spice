@@ -18,7 +18,8 @@ XMcg    CGOUT CGBIAS RFIN VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18
 * 250 ohm, the most that keeps the CG in saturation at ss_hot_rclow
 XRcg    VDD CGOUT sky130_fd_pr__res_generic_po w=4 l=20.46
 
-* CS path delay equaliser, about 7 degrees at 2.45 GHz
+* delay equaliser, matches the cascode source and Cgd feedforward of the
+* CS path
 XCeq    CGOUT VSS sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09
 
 * 2 pF decoupling, also the capacitor of the CG gate bias filter

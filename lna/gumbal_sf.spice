@@ -8,8 +8,9 @@
 * ---------------------------------------------------------------------------
 * OUTP follower
 * ---------------------------------------------------------------------------
-* 0.5 pF coupling, 20 times the follower input; bottom plate on the gate
-XCcp    INP GATEP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* 1 pF coupling, 20 times the follower input, so that the divider costs
+* under 0.5 dB of follower noise; bottom plate on the gate
+XCcp    INP GATEP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XRgp    GATEBIAS GATEP VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 
 * gm near 20 mS at 1.7 mA into 200 fF
@@ -25,7 +26,7 @@ XRsp    SINKP VSS sky130_fd_pr__res_generic_po w=4 l=14.7
 * ---------------------------------------------------------------------------
 * OUTN follower
 * ---------------------------------------------------------------------------
-XCcn    INN GATEN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCcn    INN GATEN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XRgn    GATEBIAS GATEN VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 XMfn    VDD GATEN OUTN VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
@@ -36,9 +37,9 @@ XRsn    SINKN VSS sky130_fd_pr__res_generic_po w=4 l=14.7
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* MIM bottom plates (about 4 fF each), poly to substrate and routing
-Cw_gatep GATEP VSS 8f
-Cw_gaten GATEN VSS 8f
+* MIM bottom plates (about 8 fF each), poly to substrate and routing
+Cw_gatep GATEP VSS 12f
+Cw_gaten GATEN VSS 12f
 Cw_outp  OUTP  VSS 15f
 Cw_outn  OUTN  VSS 15f
 Cw_sinkp SINKP VSS 5f
