@@ -131,15 +131,19 @@ def test_missing_netlist_fails(tmp_path):
     assert "=" not in result.stdout
 
 
-def test_centre_code_twice(tmp_path):
-    result = run_search(tmp_path, CASES / "trim_known.spice", "--codes", "8,8")
+def centre_twice(result):
     assert result.returncode == 0, result.stderr
     rows = table(result.stdout)
     assert len(rows) == 2 and rows[0] == rows[1]
-
     found = figures(result.stdout)
     assert found["code"] == 8
     assert found["imbalance_db"] == found["imbalance_untrimmed_db"]
+    return found
+
+
+def test_centre_code_twice(tmp_path):
+    result = run_search(tmp_path, CASES / "trim_known.spice", "--codes", "8,8")
+    found = centre_twice(result)
     assert found["imbalance_db"] == pytest.approx(known_response(8)[0], abs=0.01)
 
 
@@ -234,15 +238,8 @@ KIT_FILES = [
 ]
 
 
-def lna_is_placeholder():
-    text = (LNA / "gumbal_lna.spice").read_text()
-    return not re.search(r"^\s*\.subckt\s+gumbal_lna\b", text, re.IGNORECASE | re.MULTILINE)
-
-
 # Mismatch is switched on so that the two runs of code 8 also show that one
 # draw holds across the loop.
-@pytest.mark.skipif(lna_is_placeholder(),
-                    reason="lna/gumbal_lna.spice is still a placeholder with no gumbal_lna subcircuit")
 def test_centre_code_twice_on_real_circuit(tmp_path):
     pdk_root = os.environ.get("PDK_ROOT", "")
     combined = Path(pdk_root, "sky130A", "libs.tech", "combined")
@@ -262,9 +259,4 @@ def test_centre_code_twice_on_real_circuit(tmp_path):
 
     result = run_search(tmp_path, LNA / "gumbal_lna.spice", "--codes", "8,8",
                         header=header, netlist=cells, timeout=900)
-    assert result.returncode == 0, result.stderr
-    rows = table(result.stdout)
-    assert len(rows) == 2 and rows[0] == rows[1]
-    found = figures(result.stdout)
-    assert found["code"] == 8
-    assert found["imbalance_db"] == found["imbalance_untrimmed_db"]
+    centre_twice(result)
