@@ -56,6 +56,9 @@ if cs_last gt last
   let last = cs_last
 end
 let ramp_time = last - 10e-6
+if ramp_time lt 0
+  let ramp_time = 0
+end
 set ramp_time = $&ramp_time
 
 * EN edge with the supply up
@@ -70,9 +73,12 @@ if cs_last gt last
   let last = cs_last
 end
 let enable_time = last - 12e-6
+if enable_time lt 0
+  let enable_time = 0
+end
 
-* A run still outside the band at its end never settled, and then reports
-* its whole window.
+* A run that settles before its event counts as 0. A run still outside the
+* band at its end never settled, and then reports its whole window.
 let time_us = $ramp_time
 if enable_time gt time_us
   let time_us = enable_time

@@ -28,7 +28,7 @@ A replica that sets the input node near 0.5 V needs a current source feeding the
 2.4 Sink gates too high at 1.62 V
 ---------------------------------
 
-The first CG sink (60 um, L = 0.25 um, 240 ohm) needed 1.49 V on its gate at ss_hot_rclow, which left the replica's pfet source in triode and the sink itself 20 mV short of saturation. The follower sinks (L = 0.5 um, 240 ohm) needed 1.46 V at ss_cold. The CG sink is now 100 um on 200 ohm (gate 1.29 V at ss_hot_rclow) and each follower sink 80 um at L = 0.25 um on 180 ohm (gate 1.25 V at ss_cold).
+The first CG sink (60 um, L = 0.25 um, 240 ohm) needed 1.49 V on its gate at ss_hot_rclow, which left the replica's pfet source in triode and the sink itself 20 mV short of saturation. The follower sinks (L = 0.5 um, 240 ohm) needed 1.46 V at ss_cold. The CG sink is now 100 um on 200 ohm (gate 1.38 V at ss_hot_rclow, where the constant-gm bias raises its current to 2.2 mA) and each follower sink 80 um at L = 0.25 um on 180 ohm (gate 1.28 V at ss_cold).
 
 2.5 CG sink margin at ss_hot_rclow
 ----------------------------------
