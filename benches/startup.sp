@@ -44,48 +44,40 @@ let cs_end = cs[count - 1]
 set reference_cg = $&cg_end
 set reference_cs = $&cs_end
 
-* supply ramp with EN tied high
+* Timed runs, first the supply ramp with EN tied high (event at the end of
+* the ramp, 10 us), then the EN edge with the supply up (event at 12 us).
+* Each run lasts 12 us past its event. A run that settles before its event
+* counts as 0, and one still outside the band at its end never settled and
+* reports its whole window.
 alterparam kick=0
-reset
-tran 5n 20u uic
-let cg_error = abs(v(xdut.xcore.sinksrc)/$reference_cg - 1)
-let cs_error = abs(v(xdut.xcore.cssrc)/$reference_cs - 1)
-let last = vecmax((cg_error gt 0.01)*time)
-let cs_last = vecmax((cs_error gt 0.01)*time)
-if cs_last gt last
-  let last = cs_last
-end
-let ramp_time = last - 10e-6
-if ramp_time lt 0
-  let ramp_time = 0
-end
-set ramp_time = $&ramp_time
-
-* EN edge with the supply up
-alterparam follow=0
-reset
-tran 5n 24u uic
-let cg_error = abs(v(xdut.xcore.sinksrc)/$reference_cg - 1)
-let cs_error = abs(v(xdut.xcore.cssrc)/$reference_cs - 1)
-let last = vecmax((cg_error gt 0.01)*time)
-let cs_last = vecmax((cs_error gt 0.01)*time)
-if cs_last gt last
-  let last = cs_last
-end
-let enable_time = last - 12e-6
-if enable_time lt 0
-  let enable_time = 0
+set time_us = 0
+foreach follow 1 0
+  alterparam follow=$follow
+  reset
+  let event = 12e-6 - 2e-6*$follow
+  let stop = event + 12e-6
+  set event = $&event
+  set stop = $&stop
+  tran 5n $stop uic
+  let cg_error = abs(v(xdut.xcore.sinksrc)/$reference_cg - 1)
+  let cs_error = abs(v(xdut.xcore.cssrc)/$reference_cs - 1)
+  let last = vecmax((cg_error gt 0.01)*time)
+  let cs_last = vecmax((cs_error gt 0.01)*time)
+  if cs_last gt last
+    let last = cs_last
+  end
+  let settle = last - $event
+  if settle lt 0
+    let settle = 0
+  end
+  echo "settling with EN following the supply ($follow): $&settle s"
+  let settle = settle*1e6
+  if settle gt $time_us
+    set time_us = $&settle
+  end
 end
 
-* A run that settles before its event counts as 0. A run still outside the
-* band at its end never settled, and then reports its whole window.
-let time_us = $ramp_time
-if enable_time gt time_us
-  let time_us = enable_time
-end
-let time_us = time_us*1e6
 echo "reference: sink $reference_cg V, degeneration $reference_cs V"
-echo "settling: ramp $ramp_time s, enable $&enable_time s"
-echo "time_us = $&time_us"
+echo "time_us = $time_us"
 .endc
 .end
