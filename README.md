@@ -76,7 +76,7 @@ make          # typical-corner benches and a results table
 make check    # tests, then signoff run on signoff/gumbal.toml, then the pending list
 ```
 
-`make trim` runs the trim search at every corner and mismatch sample. `.ci/run` installs what CI needs and calls `make check`. Only pytest is taken from PyPI. On this machine `.ci/run` took 2 min 11 s of wall time on 8 cores, in a clean clone with an empty HOME.
+`make trim` runs the trim search at every corner and mismatch sample. `.ci/run` installs what CI needs and calls `make check`. Only pytest is taken from PyPI. On this machine `.ci/run` took 1 min 55 s of wall time on 8 cores, in a clean clone with an empty HOME.
 
 ## 5. Tree
 
