@@ -4,8 +4,8 @@
 * Fingers are 5 um wide unless noted, junction areas as in gumbal_core.
 * A mirror unit is one pfet finger, w=5 l=0.5, at 5 uA.
 
-.subckt gumbal_bias IBIAS EN SINKBIAS CGBIAS CSBIAS CASBIAS SFGATE SFSINK
-+ VDD VSS
+.subckt gumbal_bias IBIAS EN SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS SFGATE
++ SFSINK VDD VSS
 
 * ---------------------------------------------------------------------------
 * Enable logic
@@ -22,7 +22,7 @@ XMen2n   ENH ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 XMen2p   ENH ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 +        ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* CG gate driver, no DC load
+* CG cascode gate driver, no DC load
 XMcgdn   CGDRIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 +        ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcgdp   CGDRIVE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
@@ -81,17 +81,39 @@ XMkick   PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 * ---------------------------------------------------------------------------
 * CG sink replica
 * ---------------------------------------------------------------------------
-* 19 units for 1:20. The extra unit makes up for the lower drain voltage of
-* the main sink.
-XMsinkp  SINKREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=95 l=0.5 nf=19
-+        ad=14.5 as=14.5 pd=105.8 ps=105.8
+* 6 units for 1:40 of 1.2 mA
+XMsinkp  SINKREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6
++        ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * one 5 um finger of the sink at its length and density
 XMsinkr  SINKREF SINKREF SINKREFSRC VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1
 +        ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* 4 kohm, 20 x 200 ohm
-XRsinkr  SINKREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=161.33
+* 6.2 kohm, 40 x 155 ohm
+XRsinkr  SINKREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=250.2
+
+* ---------------------------------------------------------------------------
+* Low-density pfet reference
+* ---------------------------------------------------------------------------
+* 10 uA from a core copy into a pfet diode at a quarter of the mirror
+* density, so that the CG gate replica pfet runs near weak inversion and
+* keeps its saturation voltage low under the CG gate
+XMlown   PBLOW NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++        ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlowp   PBLOW PBLOW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
++        ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* ---------------------------------------------------------------------------
+* CG gate and input-level replica
+* ---------------------------------------------------------------------------
+* The pfet alone sets the current. A one-finger CG copy (1:40) stands on
+* 16 kohm, 40 x (155 + 245) ohm, so that RFREF sits at the sink drop plus
+* its saturation voltage and margin, and tracks I R over the corners.
+XMcgp    CGREF PBLOW VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24
++        ad=17.4 as=18.85 pd=127 ps=137.5
+XMcgr    CGREF CGREF RFREF VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
++        ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRrfref  RFREF VSS sky130_fd_pr__res_generic_po w=2 l=645.64
 
 * ---------------------------------------------------------------------------
 * CS replica
@@ -109,12 +131,12 @@ XMcsc    CSREF CASBIAS CSREFD VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1
 XMcsr    CSREFD CSREF CSREFSRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +        ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* code 8 degeneration at 40 times: fixed branch 260 ohm, weight-8 branch
-* 195 ohm with a 1:40 copy of its switch
-XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=10.486
-XRcsseg  CSREFSRC CSREFSEG sky130_fd_pr__res_generic_po w=2 l=7.865
-XMcssw   CSREFSEG VDD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1
-+        ad=1.74 as=1.74 pd=12.58 ps=12.58
+* code 8 degeneration at 40 times: fixed branch 200 ohm, weight-8 branch
+* 150 ohm with a 1:40 copy of its switch
+XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=8.07
+XRcsseg  CSREFSRC CSREFSEG sky130_fd_pr__res_generic_po w=2 l=6.05
+XMcssw   CSREFSEG VDD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
++        ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * ---------------------------------------------------------------------------
 * Cascode bias
@@ -167,6 +189,8 @@ XMoffkk  KICK    ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 +        ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffsk  SINKREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 +        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffcg  CGREF   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffcs  CSREF   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 +        ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffca  CASREF  ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
@@ -176,6 +200,8 @@ XMoffsf  SFREF   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 XMoffib  IBIAS   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 +        ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffpb  PBIAS   ENH VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffpl  PBLOW   ENH VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 +        ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffsp  SFPGATE ENH VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 +        ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -201,8 +227,11 @@ XCfcas   CASBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 XRfsf    SFREF SFSINK VSS sky130_fd_pr__res_high_po w=0.35 l=99.6
 XCfsf    SFSINK VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 
-* 60 kohm into the 2 pF that the core places on CGBIAS
-XRfcg    CGDRIVE CGBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=59.4
+* 32 kohm into the 5 pF that the core places on CGBIAS
+XRfcg    CGREF CGBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=31.7
+
+* 120 kohm into the 1.3 pF that the core places on CGCAS
+XRfcgc   CGDRIVE CGCAS VSS sky130_fd_pr__res_high_po w=0.35 l=119
 
 * 60 kohm and 1 pF
 XRfsg    SFDRIVE SFGATE VSS sky130_fd_pr__res_high_po w=0.35 l=59.4
@@ -218,7 +247,10 @@ Cw_pbias      PBIAS      VSS 20f
 Cw_coresrc    CORESRC    VSS 10f
 Cw_kick       KICK       VSS 2f
 Cw_sinkref    SINKREF    VSS 7f
-Cw_sinkrefsrc SINKREFSRC VSS 21f
+Cw_sinkrefsrc SINKREFSRC VSS 24f
+Cw_cgref      CGREF      VSS 5f
+Cw_pblow      PBLOW      VSS 8f
+Cw_rfref      RFREF      VSS 12f
 Cw_csref      CSREF      VSS 5f
 Cw_csrefd     CSREFD     VSS 2f
 Cw_csrefsrc   CSREFSRC   VSS 3f
@@ -238,6 +270,7 @@ Cw_csbias     CSBIAS     VSS 1f
 Cw_casbias    CASBIAS    VSS 2f
 Cw_sfsink     SFSINK     VSS 2f
 Cw_cgbias     CGBIAS     VSS 1f
+Cw_cgcas      CGCAS      VSS 1f
 Cw_sfgate     SFGATE     VSS 1f
 
 .ends gumbal_bias

@@ -1,39 +1,53 @@
 * ---------------------------------------------------------------------------
 * gumbal_core.spice    CG and CS stages with trimmed degeneration
 * ---------------------------------------------------------------------------
-* Fingers are 5 um wide. Junction areas follow the usual shared-diffusion
+* Fingers are 5 um wide (10 um in the MOS capacitors). Junction areas follow the usual shared-diffusion
 * count: drain strips int((nf+1)/2), source strips int((nf+2)/2), 0.29 um long.
 
-.subckt gumbal_core RFIN CGOUT CSOUT SINKBIAS CGBIAS CSBIAS CASBIAS
+.subckt gumbal_core RFIN CGOUT CSOUT SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS
 + TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
 * ---------------------------------------------------------------------------
 * Common-gate path
 * ---------------------------------------------------------------------------
-* gm + gmb near 23 mS at 1.8 mA for Rin near 45 ohm; no wider, because its
-* source junction and Cgs load RFIN
-XMcg    CGOUT CGBIAS RFIN VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18
-+       ad=13.05 as=14.5 pd=95.22 ps=105.8
+* 1.1 mA in moderate inversion for gm + gmb near 21 mS, Rin near 50 ohm
+XMcg    CGMID CGBIAS RFIN VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
++       ad=29 as=30.45 pd=211.6 ps=222.2
 
-* 250 ohm, the most that keeps the CG in saturation at ss_hot_rclow
-XRcg    VDD CGOUT sky130_fd_pr__res_generic_po w=4 l=20.46
+* Cascode, gate at VDD through its filter. It takes the R_cg term out of
+* Rin. Narrower than the CG, because its drain capacitance sets most of the
+* CG path delay.
+XMcgc   CGOUT CGCAS CGMID VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++       ad=17.4 as=18.85 pd=127 ps=137.5
 
-* delay equaliser, matches the cascode source and Cgd feedforward of the
-* CS path
-XCeq    CGOUT VSS sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09
+* R_cg 240 ohm, four 960 ohm units in parallel. A larger R_cg raised the CG
+* path gain past what the CS can follow within its headroom at ss_hot_rclow.
+XRcg1   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcg2   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcg3   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcg4   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
 
-* 2 pF decoupling, also the capacitor of the CG gate bias filter
-XCcgdec CGBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* Delay equaliser on the CS drain. The cascoded CG path is now the slower
+* one, so the CS side gets the extra delay.
+XCeq    CSOUT VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* MOS decoupling of the CG gate, 5 pF for under 5 percent feedthrough
+XCcgdec VSS CGBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=60
++       ad=87 as=89.9 pd=617.4 ps=638
+
+* cascode gate decoupling, 1.3 pF
+XCcasdec VSS CGCAS VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16
++       ad=23.2 as=26.1 pd=164.6 ps=185.2
 
 * ---------------------------------------------------------------------------
 * CG current sink
 * ---------------------------------------------------------------------------
-* L = 0.25 for output resistance and the lowest threshold. The 200 ohm
-* source resistor takes most of the headroom, so that the sink adds near
-* Rs/200 to F - 1, and the gate stays below 1.3 V at ss_hot_rclow.
-XMsink  RFIN SINKBIAS SINKSRC VSS sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20
-+       ad=14.5 as=15.95 pd=105.8 ps=116.38
-XRsink  SINKSRC VSS sky130_fd_pr__res_generic_po w=4 l=16.4
+* L = 0.25 for output resistance. The 155 ohm source resistor is what the
+* stack leaves at ss_hot_rclow after the CG and sink margins, and the width
+* keeps Vdsat near 0.13 V there.
+XMsink  RFIN SINKBIAS SINKSRC VSS sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40
++       ad=29 as=30.45 pd=211.6 ps=222.2
+XRsink  SINKSRC VSS sky130_fd_pr__res_generic_po w=4 l=12.69
 
 * ---------------------------------------------------------------------------
 * Common-source path
@@ -42,8 +56,8 @@ XRsink  SINKSRC VSS sky130_fd_pr__res_generic_po w=4 l=16.4
 XCblock RFIN CSGATE sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XRcsg   CSBIAS CSGATE VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 
-* gm near 80 mS at 7 mA, as wide as the 0.9 pF input budget allows; L stays
-* at 0.15 because gamma and flicker both rise with L on this device
+* gm near 74 mS at 7 mA, as wide as the 0.9 pF input budget allows. L stays
+* at 0.15 because gamma and flicker both rise with L on this device.
 XMcs    CASSRC CSGATE CSSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
 +       ad=46.4 as=47.85 pd=338.56 ps=349.14
 
@@ -51,52 +65,62 @@ XMcs    CASSRC CSGATE CSSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
 XMcas   CSOUT CASBIAS CASSRC VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
 +       ad=34.8 as=36.25 pd=253.92 ps=264.5
 
-* 85 ohm, n = Rcg/Rcs = 2.9, sets the CS path gain equal to the CG path
-XRcs    VDD CSOUT sky130_fd_pr__res_generic_po w=8 l=14.0
+* R_cs 107 ohm, nine units, n = 2.25
+XRcs1   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcs2   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcs3   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcs4   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcs5   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcs6   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcs7   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcs8   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+XRcs9   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
 
 * ---------------------------------------------------------------------------
 * Degeneration and trim
 * ---------------------------------------------------------------------------
-* Every segment is one 39 ohm unit. Six in parallel form the fixed branch.
-* A branch of weight k is k units and a switch of k times 30 um, so the
-* branch conductances stay binary. Code 8 gives 3.6 ohm.
-XRf1    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=4.81
-XRf2    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=4.81
-XRf3    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=4.81
-XRf4    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=4.81
-XRf5    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=4.81
-XRf6    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=4.81
+* Every segment is one 30 ohm unit. Six in parallel form the fixed branch.
+* A branch of weight k is k units and a switch of k times 60 um, so the
+* branch conductances stay binary. The switches are twice the first cut's,
+* so that they stay near a quarter of each branch at 85 C and the trim keeps
+* its reach at the hot corners.
+XRf1    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
+XRf2    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
+XRf3    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
+XRf4    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
+XRf5    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
+XRf6    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
 
 * weight 1
-XR0a    CSSRC SEG0 sky130_fd_pr__res_generic_po w=6 l=4.81
-XMsw0   SEG0 SWG0 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
-+       ad=4.35 as=5.8 pd=31.74 ps=42.32
-
-* weight 2
-XR1a    CSSRC SEG1 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR1b    CSSRC SEG1 sky130_fd_pr__res_generic_po w=6 l=4.81
-XMsw1   SEG1 SWG1 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
+XR0a    CSSRC SEG0 sky130_fd_pr__res_generic_po w=6 l=3.70
+XMsw0   SEG0 SWG0 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
 +       ad=8.7 as=10.15 pd=63.48 ps=74.06
 
+* weight 2
+XR1a    CSSRC SEG1 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR1b    CSSRC SEG1 sky130_fd_pr__res_generic_po w=6 l=3.70
+XMsw1   SEG1 SWG1 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++       ad=17.4 as=18.85 pd=127 ps=137.5
+
 * weight 4
-XR2a    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR2b    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR2c    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR2d    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=4.81
-XMsw2   SEG2 SWG2 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+       ad=17.4 as=18.85 pd=126.96 ps=137.54
+XR2a    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR2b    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR2c    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR2d    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.70
+XMsw2   SEG2 SWG2 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
++       ad=34.8 as=36.25 pd=253.9 ps=264.5
 
 * weight 8
-XR3a    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR3b    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR3c    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR3d    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR3e    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR3f    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR3g    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=4.81
-XR3h    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=4.81
-XMsw3   SEG3 SWG3 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
-+       ad=34.8 as=36.25 pd=253.92 ps=264.5
+XR3a    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR3b    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR3c    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR3d    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR3e    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR3f    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR3g    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR3h    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
+XMsw3   SEG3 SWG3 VSS VSS sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=96
++       ad=69.6 as=71.05 pd=507.8 ps=518.4
 
 * ---------------------------------------------------------------------------
 * Trim switch gate filters
@@ -124,6 +148,7 @@ Cw_csgate  CSGATE  VSS 45f
 Cw_cssrc   CSSRC   VSS 50f
 Cw_cassrc  CASSRC  VSS 10f
 Cw_sinksrc SINKSRC VSS 8f
+Cw_cgmid   CGMID   VSS 10f
 Cw_seg0    SEG0    VSS 3f
 Cw_seg1    SEG1    VSS 6f
 Cw_seg2    SEG2    VSS 12f

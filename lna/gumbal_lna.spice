@@ -6,10 +6,11 @@
 
 .subckt gumbal_lna RFIN OUTP OUTN IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
-Xcore RFIN CGOUT CSOUT SINKBIAS CGBIAS CSBIAS CASBIAS
+Xcore RFIN CGOUT CSOUT SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS
 +     TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS gumbal_core
 
-Xbias IBIAS EN SINKBIAS CGBIAS CSBIAS CASBIAS SFGATE SFSINK VDD VSS gumbal_bias
+Xbias IBIAS EN SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS SFGATE SFSINK VDD VSS
++     gumbal_bias
 
 Xsf   CGOUT CSOUT OUTP OUTN SFGATE SFSINK VDD VSS gumbal_sf
 
@@ -21,6 +22,7 @@ Cw_cgout CGOUT VSS 8f
 Cw_csout CSOUT VSS 8f
 Cw_bias  SINKBIAS VSS 5f
 Cw_cgb   CGBIAS VSS 5f
+Cw_cgc   CGCAS VSS 5f
 Cw_csb   CSBIAS VSS 5f
 Cw_casb  CASBIAS VSS 5f
 Cw_sfg   SFGATE VSS 5f
