@@ -27,5 +27,15 @@ let gain_min = vecmin(gain)
 let s11_max  = vecmax(s11)
 echo "gain_min_db = $&gain_min"
 echo "s11_max_db = $&s11_max"
+
+* Input resistance at 0.4 GHz from the simulated impedance (the 1 nF block
+* adds no real part), and the CG gate swing against RFIN at 2.45 GHz (point
+* 82 of the sweep)
+let rin = real(zin)
+let rin_0g4 = rin[0]
+let gate_ratio = abs(v(xdut.cgbias)/v(RFIN))
+let gate_2g45 = gate_ratio[82]
+echo "rin_0g4_ohm = $&rin_0g4"
+echo "cg_gate_ratio = $&gate_2g45"
 .endc
 .end

@@ -3,8 +3,8 @@ Gumbal tran: whole circuit from enable, two tones
 * tran.sp    Differential gain from waveforms after enable
 * ---------------------------------------------------------------------------
 * EN rises at 0.2 us with the supply up. After the bias has settled, an
-* 868 MHz tone of 60 cycles starts at 5.0 us and a 2.45 GHz tone of 150
-* cycles at 5.08 us, each 2 mV at the source. Each gain comes from a
+* 868 MHz tone of 60 cycles starts at 3.0 us and a 2.45 GHz tone of 150
+* cycles at 3.08 us, each 2 mV at the source. Each gain comes from a
 * correlation over 40 and 100 whole cycles, after 20 ns of the tone.
 .include lna/gumbal_core.spice
 .include lna/gumbal_bias.spice
@@ -12,7 +12,7 @@ Gumbal tran: whole circuit from enable, two tones
 .include lna/gumbal_lna.spice
 .include benches/fixture.spice
 
-.param flow=868e6 fhigh=2.45e9 tlow=5.0u thigh=5.08u amplitude=2m
+.param flow=868e6 fhigh=2.45e9 tlow=3.0u thigh=3.08u amplitude=2m
 
 Vsup   VDD    0      {vdd}
 Ven    ENABLE 0      pwl(0 0 0.2u 0 0.201u {vdd})
@@ -27,12 +27,12 @@ Rsrc   PORT   SOURCE 50
 .control
 set num_threads=1
 save v(OUTP) v(OUTN) v(RFIN)
-tran 10p 5.145u 0 10p uic
+tran 10p 3.145u 0 10p uic
 
 * correlation windows
-let low_start  = 5.0e-6 + 20e-9
+let low_start  = 3.0e-6 + 20e-9
 let low_stop   = low_start + 40/868e6
-let high_start = 5.08e-6 + 20e-9
+let high_start = 3.08e-6 + 20e-9
 let high_stop  = high_start + 100/2.45e9
 
 * The input carries the 0.86 V of the RF node, so each window's mean is

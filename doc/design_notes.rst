@@ -2,13 +2,13 @@
 Gumbal Design Notes
 ===================
 
-1. First cut
-============
+1. Scope
+========
 
-Each note below is a design failure met while the first cut was built, with its cause and the fix. Figures are from the schematic at the corner named, from single bench runs unless a sign-off run is named.
+Each note below is a design failure met while the LNA was built, with its cause and the fix. Sections 2 and 3 cover the first cut, sections 4 to 7 revision 2 of the input stage. Figures are from the schematic at the corner named, from single bench runs unless a sign-off run is named.
 
-2. Failures and fixes
-=====================
+2. First cut failures and fixes
+===============================
 
 2.1 CS replica off by a third
 -----------------------------
@@ -45,8 +45,8 @@ The first tran bench read 16.5 dB at 868 MHz where the AC run gave 15.7 dB. The 
 
 The plan's noise budget assumed a channel noise factor near 1. The nfet_01v8 at L = 0.15 um gives about 1.45, with flicker noise adding 0.24 more at 1 GHz, and both rise with L. At tt the CS adds 0.56 to F - 1 against 0.35 budgeted, and the followers 0.32 against 0.15. The plan's 3.6 dB at tt became 4.1 dB.
 
-3. Noise figure at the hot corners
-==================================
+3. First cut noise figure at the hot corners
+============================================
 
 The noise rows are missed at ss_hot and ss_hot_rclow. Device noise scales with absolute temperature while the source stays at 290 K, which costs about 1.19 in F - 1 at 85 C, and at ss_hot_rclow the low resistors raise the load and follower terms by a further 20 to 50 percent. The figures below are from the noise bench with the real bias, before and after each attempt.
 
@@ -76,3 +76,204 @@ The noise rows are missed at ss_hot and ss_hot_rclow. Device noise scales with a
      - dropped: S11 falls to -8.2 dB at ff_cold with the wider CS, and the other two gain under 0.03 dB
 
 The remaining gap is about 0.4 dB at both frequencies. Rcg and Rcs cannot grow, because the CG and cascode headroom at ss_hot_rclow sets their drops, and the CS cannot grow without breaking the 0.9 pF input budget. The power limit leaves 1.4 mW at tt. Both rows stay pending with these best figures.
+
+4. Revision 2 failures and fixes
+================================
+
+Revision 2 cascodes the CG, holds RFIN with a replica in gumbal_bias and raises the CG load. The notes below were met on the way to the sized circuit, in the order they were found.
+
+4.1 Cascode gate at VDD sets the stack
+--------------------------------------
+
+A cascode gate above the CG gate replica needs more than VDD at 1.62 V, because the cascode carries its threshold plus body effect (0.84 to 0.90 V). The cascode gate is therefore driven to VDD through the enable buffer and a 120 kohm filter. The stack then reads VDD = Vgs(cascode) + Vds(CG) + Vds(sink) + I R_sink, independent of R_cg, and R_cg is bounded only by the cascode's own margin, Vgs(cascode) - I R_cg.
+
+4.2 CG gate replica pfet without headroom
+-----------------------------------------
+
+The first replica fed the one-finger CG copy from a pfet of the constant-gm mirror. At ss_hot_rclow the CG gate sat at 1.45 V and that pfet kept 0 mV above Vdsat (0.154 V at the mirror density). The pfet now copies a second pfet diode that runs at a quarter of the mirror density (XMlowp, fed by a core copy XMlown). Its Vdsat falls to 0.093 V at ss_hot_rclow and its margin rises to 164 mV, against the 150 mV bound.
+
+4.3 Sink margin against CG margin
+---------------------------------
+
+RFREF is I (R_sink + R_x) on one resistor, so the sink's Vds above its resistor drop scales with I R, while the 0.1 V margin does not. With R_sink = 200 ohm and R_x = 200 ohm the sink kept 67 mV at ss_cold and the CG 132 mV at ss_hot_rclow. Raising R_x moves both together. R_sink was lowered to 155 ohm with RFREF unchanged, which gives the sink 35 mV more at ss_cold and leaves the CG as it was. The smallest margins are now 103 mV (sink, ss_cold) and 103 mV (CG, ss_hot_rclow). The cost is 0.05 in F - 1 from the sink.
+
+4.4 CG path slower than the CS path
+-----------------------------------
+
+With the cascode and a 320 ohm R_cg, the CG path lagged the CS path by 27 degrees at 2.45 GHz, and moving the 43 fF equaliser from the CG drain to the CS drain still left 20 degrees. The cascode drain capacitance and R_cg set most of the CG path delay. The cascode was narrowed from 200 to 120 um, R_cg lowered to 240 ohm and the equaliser on the CS drain raised to 200 fF. The phase error at the chosen code is now under 1.5 degrees at every lock corner.
+
+4.5 Balance spread over the corners
+-----------------------------------
+
+The constant-gm bias holds the CG gm near 1/R, so the CG gm rises about 14 percent at low R. The CS runs in strong inversion near velocity saturation and its degenerated gm hardly follows, so the untrimmed imbalance moved from -0.7 dB at ss_cold to +2.2 dB at ff_hot_rclow, more than the trim could reach. Three changes brought the code 8 imbalance to between -0.74 and +1.25 dB at the lock corners: R_cg lowered from 300 to 240 ohm with R_cs at 107 ohm (n = 2.25), the degeneration unit lowered from 39 to 30 ohm, and the trim switches doubled, so that their on-resistance stays near a quarter of each branch at 85 C and the trim keeps its reach.
+
+4.6 CS headroom with a larger R_cs
+----------------------------------
+
+R_cs of 120 ohm left the CS cascode 70 mV above Vdsat at ss_hot_rclow. R_cs at 107 ohm gives 155 mV. A longer CS cascode (L = 0.25 um) was tried for output resistance and raised the cascode's Vgs, which lost more at ss_hot_rclow than it gained at ff_hot_rclow, so it was not kept.
+
+5. Revision 2 noise figure attempts
+===================================
+
+The noise rows were run at every lock corner on the schematic after each change. The table gives NF at 0.9 and 2.45 GHz from the noise bench at code 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Attempt
+     - tt
+     - ss_hot_rclow
+     - ff_hot_rclow
+     - ff_hot_rchigh
+   * - 1. R_cg 320 ohm, CG and cascode 130 um, sink 100 um on 280 ohm, equaliser on the CG drain
+     - 3.88 / 4.76 dB
+     - 4.58 / 5.59 dB
+     - 4.76 / 5.73 dB
+     - 4.65 / 5.92 dB
+   * - 2. CG and sink 200 um, sink on 200 ohm, R_cg 300 ohm, R_cs 120 ohm, equaliser on the CS drain
+     - 4.02 / 4.84 dB
+     - 4.70 / 5.74 dB
+     - 4.88 / 5.86 dB
+     - 4.73 / 5.99 dB
+   * - 3. Kept: cascode 120 um, R_cg 240 ohm, R_cs 107 ohm, R_sink 155 ohm, 30 ohm degeneration units, doubled switches
+     - 4.37 / 4.98 dB
+     - 5.14 / 5.88 dB
+     - 5.28 / 6.00 dB
+     - 5.00 / 6.00 dB
+
+Attempt 1 had the lowest noise, with a 27 degree phase error, the CG sink 47 mV short of saturation, the CG replica pfet 0 mV above Vdsat at ss_hot_rclow, and code 8 unbalanced by 2.2 dB. Attempts 2 and 3 traded noise for headroom, phase and balance, and attempt 3 meets every other binding row at every lock corner. The budget at tt and 0.9 GHz, recomputed from the noise bench's device contributions of attempt 3, is the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Source
+     - Budget (F - 1)
+     - Attempt 3 (F - 1)
+   * - CS device
+     - 0.45
+     - 0.74
+   * - Loads R_cg and R_cs
+     - 0.20
+     - 0.30
+   * - CG sink and its resistor
+     - 0.18
+     - 0.30
+   * - Followers and their sinks
+     - 0.19
+     - 0.22
+   * - Degeneration and switches
+     - 0.06
+     - 0.10
+   * - CG residual and cascode
+     - 0.08
+     - 0.04
+   * - Total
+     - 1.16
+     - 1.73
+
+The term that blocks the rows is the CS device. Its F - 1 is near gamma/(gm Rs) with gamma near 1.45 plus flicker, at 74 mS, and gm cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.08 dB today) and more current breaks the CS headroom at ss_hot_rclow. The sink and its resistor are the second term, because the stack at ss_hot_rclow leaves 155 ohm for R_sink. At 85 C device noise rises by about 1.2 while the source stays at 290 K, which takes NF to 5.0 to 5.3 dB at 0.9 GHz at the hot lock corners. Both noise rows stay pending with these figures. Closing them needs a change of architecture or of the power and input-capacitance budgets, for example a CS in moderate inversion behind a lower-capacitance input, which is outside the widths and currents tried here.
+
+6. Trim range
+=============
+
+The trim search chose the codes below in the schematic sign-off run (``signoff run signoff/gumbal.toml``) at the five lock corners and the 30 mismatch samples at tt, and in ``make crossings`` at the six crossings. ``make trim-codes`` prints the same table from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - Runs
+     - Codes
+     - Largest code 8 imbalance
+     - Largest imbalance at the chosen code
+   * - Lock corners
+     - 3 to 15
+     - 1.25 dB (ff_hot_rclow)
+     - 0.83 dB (ff_hot_rclow)
+   * - 30 mismatch samples at tt
+     - 2 to 13
+     - 0.94 dB (sample 18)
+     - 0.07 dB (sample 16)
+   * - Six crossings
+     - 5 to 15
+     - 1.05 dB (ff_cold_rclow)
+     - 0.56 dB (ff_cold_rclow)
+
+The lowest code chosen is 2, so two codes stay spare below. Three lock corners (ss_hot_rclow, ff_hot_rclow, ff_hot_rchigh) and one crossing (ff_cold_rclow) choose code 15, the end of the range, so no code stays spare above, which the range needs. The imbalance row is still met there, with 0.83 dB at worst. The range is listed in signoff/pending.
+
+7. Crossings
+============
+
+The ac, noise, trim, startup and headroom benches were run once on the schematic at the six crossings, by ``make crossings`` (scripts/crossings.toml, which signoff runs with ngbehavior=hsa in its .spiceinit). The table gives the figures. NF is at code 8, imbalance and phase error at the chosen code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 13 13 14 16 12 12
+
+   * - Crossing
+     - Gain (dB)
+     - S11 (dB)
+     - NF 0.9 GHz (dB)
+     - NF 2.45 GHz (dB)
+     - Code, imbalance
+     - Phase error (deg)
+     - Start-up (us)
+     - Margin (mV)
+   * - ss, 1.62 V, 85 C, high R and C
+     - 15.51
+     - -8.66
+     - 4.83
+     - 5.88
+     - 7, 0.06 dB
+     - 0.6
+     - 2.35
+     - 150
+   * - ff, 1.98 V, -20 C, low R and C
+     - 16.87
+     - -9.75
+     - 4.02
+     - 4.21
+     - 15, 0.56 dB
+     - 2.8
+     - 1.50
+     - 192
+   * - ff, 1.98 V, -20 C, high R and C
+     - 16.53
+     - -9.63
+     - 3.64
+     - 4.03
+     - 9, 0.05 dB
+     - 0.9
+     - 2.25
+     - 173
+   * - ss, 1.62 V, -20 C, low R and C
+     - 15.82
+     - -9.57
+     - 4.22
+     - 4.75
+     - 9, 0.02 dB
+     - 2.6
+     - 1.53
+     - 111
+   * - tt, 1.62 V, 85 C
+     - 15.79
+     - -9.27
+     - 4.91
+     - 5.72
+     - 8, 0.03 dB
+     - 0.5
+     - 1.97
+     - 158
+   * - tt, 1.98 V, -20 C
+     - 16.62
+     - -9.63
+     - 3.88
+     - 4.31
+     - 5, 0.01 dB
+     - 0.6
+     - 1.88
+     - 157
+
+The noise rows are missed at ss, 85 C, high R and C (4.83 and 5.88 dB) and at tt, 1.62 V, 85 C (4.91 and 5.72 dB), for the reasons of section 5. ff, 1.98 V, -20 C, low R and C chooses code 15 (section 6). Every other row is met at every crossing, the CG replica pfet keeps 251 mV or more, and the smallest device margin is 111 mV (ss, 1.62 V, -20 C, low R and C).

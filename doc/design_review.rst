@@ -39,13 +39,13 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R5
      - The cascode source pole and the CS Cgd feedforward add 7 to 10 degrees that the plan did not budget.
      - high
-     - The total path delays are matched with 55 fF on the CG drain.
-     - phase_error: 3.6 deg at tt and 7.6 deg at worst (ss_cold); phase_error_mc: 4.6 deg at worst.
+     - The total path delays are matched. Since revision 2 the cascoded CG path is the slower one, so a 200 fF equaliser sits on the CS drain (doc/design_notes.rst, 4.4).
+     - phase_error: 0.54 deg at tt and 1.45 deg at worst (ss_cold); phase_error_mc: 2.0 deg at worst.
    * - R6
      - Headroom was budgeted at a benign corner, and the CG gate replica needed a saturated pfet above 1.4 V at 1.62 V.
      - high
-     - The ss_hot_rclow corner runs in CI. The CG gate sits at VDD through the enable buffer and its filter, so no pfet sits above the CG gate. The sinks were widened so that their gates stay below 1.3 V.
-     - Every bench at ss_hot_rclow and ss_cold. A per-corner operating-point table waits for the datasheet.
+     - The ss_hot_rclow corner runs in CI. Since revision 2 the CG gate comes from a replica whose pfet runs at a quarter of the mirror density, so its Vdsat stays near 0.09 V under a 1.45 V gate.
+     - The headroom and headroom_cg_pfet rows of signoff/gumbal.toml at every lock corner (103 mV and 164 mV at worst). A per-corner operating-point table waits for the datasheet.
    * - R7
      - DC-coupled followers left their sinks with under 0.3 V at ss_cold.
      - high
@@ -71,6 +71,47 @@ The plan was reviewed before design work by working concrete cases through it. T
      - high
      - Each run is timed against the current of a run that a kick into the bias core forces into the started state, and a run that never reaches it reports its whole window.
      - The startup bench, and the planted fault tests/faults/startup_enable_edge_only.patch, which must fail the startup row.
+
+   * - R11
+     - With the CG gate at VDD, the CG at ff, 1.62 V, 85 C kept 0.22 V above Vdsat, Rin rose to 69 ohm, S11 fell to -7.0 to -7.8 dB and NF rose to 5.2 and 5.6 dB.
+     - high
+     - Revision 2: RFIN held near 0.30 to 0.51 V by the CG gate replica, the CG cascoded with its gate at VDD, R_cg 240 ohm (the CS headroom at ss_hot_rclow bounds the CG path gain, doc/design_notes.rst 4.5 and 4.6).
+     - s11 met at every lock corner on the schematic (-8.08 dB at worst, ff_hot_rchigh) and rin_0g4_ohm printed by the ac bench (44 to 67 ohm). The noise rows stay missed at the three hot lock corners (5.28 and 6.00 dB at worst) and pending after three recorded attempts (doc/design_notes.rst, section 5).
+   * - R12
+     - The trim range ran out at one crossing (code 15 with 0.24 dB left) and mismatch spread the balance point by 0.59 dB.
+     - high
+     - The code 8 imbalance was pulled to between -0.74 and +1.25 dB over the lock corners (doc/design_notes.rst, 4.5), with 30 ohm degeneration units and doubled switches.
+     - The code table of doc/design_notes.rst, section 6 (``make trim-codes``): codes 2 to 15 over the lock corners, the 30 samples and the crossings. The imbalance row is met everywhere, but code 15 is chosen at three lock corners and one crossing, so no code is spare above. Listed in signoff/pending.
+   * - R13
+     - The CG sink kept 43 mV above Vdsat at ss_hot_rclow and its replica pfet 85 mV.
+     - medium
+     - The replica places RFIN from the sink's drop plus its saturation voltage and margin, R_sink is 155 ohm and the sink 200 um wide.
+     - benches/headroom.sp and the rows headroom (at least 100 mV) and headroom_cg_pfet (at least 150 mV) at every lock corner: 103 mV (sink at ss_cold, CG at ss_hot_rclow) and 164 mV (ss_hot_rclow). The six crossings give 111 mV and 251 mV at worst.
+   * - R14
+     - CI did not run the corners where R11 fails.
+     - high
+     - The lock runs ff_hot_rclow and ff_hot_rchigh in place of ss_hot and ff_cold, and the two dropped corners are among the crossings.
+     - Every row at the five lock corners in ``signoff run signoff/gumbal.toml``, and ``make crossings`` (doc/design_notes.rst, section 7).
+   * - R15
+     - A larger R_cg raises Rin through the CG output resistance, to about 66 ohm at R_cg = 400 ohm.
+     - high
+     - The CG is cascoded (gm ro of the pair above 100), so Rin follows 1/(gm + gmb) and the remaining spread comes from the constant-gm current against R.
+     - rin_0g4_ohm from the ac bench at every lock corner (50 ohm at tt, 67 ohm at ff_hot_rchigh) and the s11 row.
+   * - R16
+     - With 2 pF of decoupling the CG gate follows about 20 percent of the input.
+     - high
+     - 5 pF of MOS decoupling on the CG gate, 1.3 pF on the cascode gate, with 32 kohm and 120 kohm filters for corners near 1 MHz.
+     - cg_gate_ratio from the ac bench at 2.45 GHz: 4.0 to 4.3 percent at the lock corners and the crossings.
+   * - R17
+     - A pfet source in series with a self-biased sink copy sets one current twice, and RFIN moves by about 0.3 V with VDD.
+     - high
+     - The CG gate replica branch has one current-setting element, its pfet. A one-finger CG copy stands on a resistor of 40 (R_sink + 245 ohm), so RFIN does not depend on VDD. No amplifier is in any bias loop, so no loop-gain bench is needed.
+     - rfin_v from the headroom bench with ``--at vdd=1.62,1.98``: 0.396 and 0.488 V at tt, 0.304 and 0.379 V at ss_cold, 0.511 and 0.636 V at ff_hot_rclow. RFIN follows I R_sink, and the constant-gm current itself rises about 23 percent from 1.62 to 1.98 V through the channel-length modulation of its L = 0.5 um pfet mirror, so the margins hold (103 mV at worst) but RFIN is not independent of VDD. Listed in signoff/pending (bias_supply).
+   * - R18
+     - A 280 ohm sink resistor needs RFIN at 0.63 to 0.67 V at ss_hot_rclow, and R_cg of 450 ohm needs 1.63 V of stack.
+     - high
+     - R_sink 155 ohm and RFIN near 0.51 V at ss_hot_rclow. With the cascode gate at VDD the stack is Vgs(cascode) + Vds(CG) + Vds(sink) + I R_sink (doc/design_notes.rst, 4.1).
+     - The headroom row at ss_hot_rclow (CG 103 mV, sink 153 mV, cascode 353 mV) and at ss_cold (sink 103 mV).
 
 2. Not covered yet
 ==================

@@ -2,7 +2,8 @@
 * gumbal_bias.spice    Constant-gm bias, replicas and enable
 * ---------------------------------------------------------------------------
 * Fingers are 5 um wide unless noted, junction areas as in gumbal_core.
-* A mirror unit is one pfet finger, w=5 l=0.5, at 5 uA.
+* A mirror unit is one pfet finger, w=20 l=2, at 5 uA. L = 2 holds the
+* mirror ratios within a few percent from 1.62 to 1.98 V.
 
 .subckt gumbal_bias IBIAS EN SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS SFGATE
 + SFSINK VDD VSS
@@ -37,27 +38,30 @@ XMsfdp   SFDRIVE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 * ---------------------------------------------------------------------------
 * Constant-gm core
 * ---------------------------------------------------------------------------
-* 10 uA per branch, K = 4. L = 2 keeps both nfets in strong inversion
-* (about 0.2 V overdrive) at every corner, so gm follows 1/Rcore.
-XMcore1  NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
-+        ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcore2  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
-+        ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcore3  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
-+        ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcore4  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
-+        ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcore5  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
-+        ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 uA per branch, K = 4. The nfets run near weak inversion, at the CG's
+* inversion level, so that the CG gm follows 1/Rcore over process and
+* temperature as the core's does. L = 8 keeps drain-induced threshold shift
+* out of the 55 mV across Rcore, which would otherwise move the current with
+* the supply.
+XMcore1  NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=8 nf=6
++        ad=13.92 as=16.24 pd=98.74 ps=115.2
+XMcore2  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=96 l=8 nf=6
++        ad=13.92 as=16.24 pd=98.74 ps=115.2
+XMcore3  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=96 l=8 nf=6
++        ad=13.92 as=16.24 pd=98.74 ps=115.2
+XMcore4  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=96 l=8 nf=6
++        ad=13.92 as=16.24 pd=98.74 ps=115.2
+XMcore5  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=96 l=8 nf=6
++        ad=13.92 as=16.24 pd=98.74 ps=115.2
 
-* 8.5 kohm, the same poly as the core resistors
-XRcore   CORESRC VSS sky130_fd_pr__res_generic_po w=1 l=169.5
+* 5.7 kohm, the same poly as the core resistors
+XRcore   CORESRC VSS sky130_fd_pr__res_generic_po w=1 l=112
 
 * two units per branch
-XMcorep1 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2
-+        ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMcorep2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2
-+        ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMcorep1 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2
++        ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMcorep2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2
++        ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * ---------------------------------------------------------------------------
 * Start-up
@@ -70,9 +74,10 @@ XMcorep2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2
 XMweak   KICK ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* many times the pull-up, so KICK stays below 20 mV when running
-XMsense  KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58
+* many times the pull-up, so KICK stays below 20 mV when running, also
+* with NBIAS near the threshold
+XMsense  KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4
++        ad=2.9 as=4.35 pd=11.16 ps=16.74
 
 * long enough to keep its leakage out of PBIAS
 XMkick   PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
@@ -81,16 +86,16 @@ XMkick   PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 * ---------------------------------------------------------------------------
 * CG sink replica
 * ---------------------------------------------------------------------------
-* 6 units for 1:40 of 1.2 mA
-XMsinkp  SINKREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6
-+        ad=4.35 as=5.8 pd=31.74 ps=42.32
+* 6 units for 1:43.5 of 1.3 mA
+XMsinkp  SINKREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6
++        ad=17.4 as=23.2 pd=121.7 ps=162.3
 
-* one 5 um finger of the sink at its length and density
-XMsinkr  SINKREF SINKREF SINKREFSRC VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1
-+        ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one 4.6 um finger of the sink at its length and density
+XMsinkr  SINKREF SINKREF SINKREFSRC VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.25 nf=1
++        ad=1.334 as=1.334 pd=9.78 ps=9.78
 
-* 6.2 kohm, 40 x 155 ohm
-XRsinkr  SINKREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=250.2
+* 6.74 kohm, 43.5 x 155 ohm
+XRsinkr  SINKREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=271.9
 
 * ---------------------------------------------------------------------------
 * Low-density pfet reference
@@ -98,29 +103,29 @@ XRsinkr  SINKREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=250.2
 * 10 uA from a core copy into a pfet diode at a quarter of the mirror
 * density, so that the CG gate replica pfet runs near weak inversion and
 * keeps its saturation voltage low under the CG gate
-XMlown   PBLOW NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
-+        ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlowp   PBLOW PBLOW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
-+        ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMlown   PBLOW NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=8 nf=6
++        ad=13.92 as=16.24 pd=98.74 ps=115.2
+XMlowp   PBLOW PBLOW VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8
++        ad=23.2 as=29 pd=169.3 ps=211.6
 
 * ---------------------------------------------------------------------------
 * CG gate and input-level replica
 * ---------------------------------------------------------------------------
-* The pfet alone sets the current. A one-finger CG copy (1:40) stands on
-* 16 kohm, 40 x (155 + 245) ohm, so that RFREF sits at the sink drop plus
+* The pfet alone sets the current. A one-finger CG copy (1:43.5) stands on
+* 16 kohm, 43.5 x (155 + 213) ohm, so that RFREF sits at the sink drop plus
 * its saturation voltage and margin, and tracks I R over the corners.
-XMcgp    CGREF PBLOW VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24
-+        ad=17.4 as=18.85 pd=127 ps=137.5
-XMcgr    CGREF CGREF RFREF VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
-+        ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMcgp    CGREF PBLOW VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=2 nf=24
++        ad=69.6 as=72.5 pd=493.9 ps=514.5
+XMcgr    CGREF CGREF RFREF VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=1
++        ad=1.334 as=1.334 pd=9.78 ps=9.78
 XRrfref  RFREF VSS sky130_fd_pr__res_generic_po w=2 l=645.64
 
 * ---------------------------------------------------------------------------
 * CS replica
 * ---------------------------------------------------------------------------
-* 35 units, 1:40 of the 7 mA CS
-XMcsp    CSREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35
-+        ad=26.1 as=26.1 pd=190.44 ps=190.44
+* 36 units, 1:40 of the 7 mA CS
+XMcsp    CSREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=720 l=2 nf=36
++        ad=104.4 as=110.2 pd=730.4 ps=771
 
 * cascode copy, 1:40, closes the diode loop so that the CS copy drain
 * sits at CASSRC as in the core
@@ -131,10 +136,10 @@ XMcsc    CSREF CASBIAS CSREFD VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1
 XMcsr    CSREFD CSREF CSREFSRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +        ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* code 8 degeneration at 40 times: fixed branch 200 ohm, weight-8 branch
-* 150 ohm with a 1:40 copy of its switch
-XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=8.07
-XRcsseg  CSREFSRC CSREFSEG sky130_fd_pr__res_generic_po w=2 l=6.05
+* code 8 degeneration at 40 times: fixed branch 173 ohm, weight-8 branch
+* 130 ohm with a 1:40 copy of its switch
+XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=6.99
+XRcsseg  CSREFSRC CSREFSEG sky130_fd_pr__res_generic_po w=2 l=5.25
 XMcssw   CSREFSEG VDD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
 +        ad=1.74 as=3.48 pd=12.58 ps=25.16
 
@@ -142,8 +147,8 @@ XMcssw   CSREFSEG VDD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
 * Cascode bias
 * ---------------------------------------------------------------------------
 * 9 units, 45 uA
-XMcasp   CASREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=9
-+        ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMcasp   CASREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=2 nf=9
++        ad=29 as=29 pd=202.9 ps=202.9
 
 * 1.5 um at the density of the 240 um cascode
 XMcasr   CASREF CASREF CASREFSRC VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
@@ -164,12 +169,12 @@ XMibd    IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4
 XMibm    SFPGATE IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2
 +        ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* two units in, 11 out for 1:32. The extra unit makes up for the low drain
+* two units in, 10.5 out for 1:32. The half unit makes up for the low drain
 * voltage of XMsfp.
-XMsfpd   SFPGATE SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2
-+        ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMsfp    SFREF SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=11
-+        ad=8.7 as=8.7 pd=63.48 ps=63.48
+XMsfpd   SFPGATE SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2
++        ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMsfp    SFREF SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=210 l=2 nf=11
++        ad=29.01 as=34.81 pd=214.9 ps=257.9
 
 * half a sink finger at its length and density
 XMsfr    SFREF SFREF SFREFSRC VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 nf=1

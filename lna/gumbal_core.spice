@@ -10,7 +10,7 @@
 * ---------------------------------------------------------------------------
 * Common-gate path
 * ---------------------------------------------------------------------------
-* 1.1 mA in moderate inversion for gm + gmb near 21 mS, Rin near 50 ohm
+* 1.2 mA in moderate inversion for gm + gmb near 21 mS, Rin near 48 ohm
 XMcg    CGMID CGBIAS RFIN VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 +       ad=29 as=30.45 pd=211.6 ps=222.2
 
@@ -20,12 +20,16 @@ XMcg    CGMID CGBIAS RFIN VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 XMcgc   CGOUT CGCAS CGMID VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
 +       ad=17.4 as=18.85 pd=127 ps=137.5
 
-* R_cg 240 ohm, four 960 ohm units in parallel. A larger R_cg raised the CG
-* path gain past what the CS can follow within its headroom at ss_hot_rclow.
-XRcg1   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcg2   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcg3   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcg4   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+* R_cg 240 ohm, seven 1.68 kohm units in parallel. A larger R_cg raised the
+* CG path gain past what the CS can follow within its headroom at
+* ss_hot_rclow.
+XRcg1   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcg2   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcg3   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcg4   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcg5   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcg6   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcg7   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
 
 * Delay equaliser on the CS drain. The cascoded CG path is now the slower
 * one, so the CS side gets the extra delay.
@@ -65,60 +69,66 @@ XMcs    CASSRC CSGATE CSSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
 XMcas   CSOUT CASBIAS CASSRC VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
 +       ad=34.8 as=36.25 pd=253.92 ps=264.5
 
-* R_cs 107 ohm, nine units, n = 2.25
-XRcs1   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcs2   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcs3   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcs4   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcs5   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcs6   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcs7   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcs8   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
-XRcs9   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=28.78
+* R_cs 112 ohm, fifteen units, n = 2.14
+XRcs1   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs2   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs3   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs4   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs5   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs6   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs7   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs8   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs9   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs10  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs11  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs12  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs13  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs14  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
+XRcs15  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=50.36
 
 * ---------------------------------------------------------------------------
 * Degeneration and trim
 * ---------------------------------------------------------------------------
-* Every segment is one 30 ohm unit. Six in parallel form the fixed branch.
+* Every segment is one 26 ohm unit. Six in parallel form the fixed branch.
 * A branch of weight k is k units and a switch of k times 60 um, so the
 * branch conductances stay binary. The switches are twice the first cut's,
 * so that they stay near a quarter of each branch at 85 C and the trim keeps
 * its reach at the hot corners.
-XRf1    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
-XRf2    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
-XRf3    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
-XRf4    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
-XRf5    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
-XRf6    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.70
+XRf1    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.21
+XRf2    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.21
+XRf3    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.21
+XRf4    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.21
+XRf5    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.21
+XRf6    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=3.21
 
 * weight 1
-XR0a    CSSRC SEG0 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR0a    CSSRC SEG0 sky130_fd_pr__res_generic_po w=6 l=3.21
 XMsw0   SEG0 SWG0 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
 +       ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * weight 2
-XR1a    CSSRC SEG1 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR1b    CSSRC SEG1 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR1a    CSSRC SEG1 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR1b    CSSRC SEG1 sky130_fd_pr__res_generic_po w=6 l=3.21
 XMsw1   SEG1 SWG1 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
 +       ad=17.4 as=18.85 pd=127 ps=137.5
 
 * weight 4
-XR2a    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR2b    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR2c    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR2d    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR2a    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR2b    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR2c    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR2d    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=3.21
 XMsw2   SEG2 SWG2 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
 +       ad=34.8 as=36.25 pd=253.9 ps=264.5
 
 * weight 8
-XR3a    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR3b    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR3c    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR3d    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR3e    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR3f    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR3g    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
-XR3h    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.70
+XR3a    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR3b    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR3c    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR3d    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR3e    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR3f    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR3g    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.21
+XR3h    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=3.21
 XMsw3   SEG3 SWG3 VSS VSS sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=96
 +       ad=69.6 as=71.05 pd=507.8 ps=518.4
 
