@@ -90,27 +90,32 @@ A cascode gate above the CG gate replica needs more than VDD at 1.62 V, because 
 4.2 CG gate replica pfet without headroom
 -----------------------------------------
 
-The first replica fed the one-finger CG copy from a pfet of the constant-gm mirror. At ss_hot_rclow the CG gate sat at 1.45 V and that pfet kept 0 mV above Vdsat (0.154 V at the mirror density). The pfet now copies a second pfet diode that runs at a quarter of the mirror density (XMlowp, fed by a core copy XMlown). Its Vdsat falls to 0.093 V at ss_hot_rclow and its margin rises to 164 mV, against the 150 mV bound.
+The first replica fed the one-finger CG copy from a pfet of the constant-gm mirror. At ss_hot_rclow the CG gate sat at 1.45 V and that pfet kept 0 mV above Vdsat (0.154 V at the mirror density). The pfet now copies a second pfet diode that runs at a quarter of the mirror density (XMlowp, fed by a core copy XMlown). Its margin at ss_hot_rclow is now 175 mV, against the 150 mV bound.
 
 4.3 Sink margin against CG margin
 ---------------------------------
 
-RFREF is I (R_sink + R_x) on one resistor, so the sink's Vds above its resistor drop scales with I R, while the 0.1 V margin does not. With R_sink = 200 ohm and R_x = 200 ohm the sink kept 67 mV at ss_cold and the CG 132 mV at ss_hot_rclow. Raising R_x moves both together. R_sink was lowered to 155 ohm with RFREF unchanged, which gives the sink 35 mV more at ss_cold and leaves the CG as it was. The smallest margins are now 103 mV (sink, ss_cold) and 103 mV (CG, ss_hot_rclow). The cost is 0.05 in F - 1 from the sink.
+RFREF is I (R_sink + R_x) on one resistor, so the sink's Vds above its resistor drop scales with I R, while the 0.1 V margin does not. With R_sink = 200 ohm and R_x = 200 ohm the sink kept 67 mV at ss_cold and the CG 132 mV at ss_hot_rclow, and raising R_x moves both together. R_sink was lowered to 155 ohm with RFREF unchanged, which gives the sink 35 mV more at ss_cold and leaves the CG as it was, at a cost of 0.05 in F - 1 from the sink.
 
 4.4 CG path slower than the CS path
 -----------------------------------
 
-With the cascode and a 320 ohm R_cg, the CG path lagged the CS path by 27 degrees at 2.45 GHz, and moving the 43 fF equaliser from the CG drain to the CS drain still left 20 degrees. The cascode drain capacitance and R_cg set most of the CG path delay. The cascode was narrowed from 200 to 120 um, R_cg lowered to 240 ohm and the equaliser on the CS drain raised to 200 fF. The phase error at the chosen code is now under 1.5 degrees at every lock corner.
+With the cascode and a 320 ohm R_cg, the CG path lagged the CS path by 27 degrees at 2.45 GHz, and moving the 43 fF equaliser from the CG drain to the CS drain still left 20 degrees. The cascode drain capacitance and R_cg set most of the CG path delay. The cascode was narrowed from 200 to 120 um, R_cg lowered to 240 ohm and the equaliser on the CS drain raised to 200 fF. The phase error at the chosen code is now 2.0 degrees or less at every lock corner.
 
 4.5 Balance spread over the corners
 -----------------------------------
 
-The constant-gm bias holds the CG gm near 1/R, so the CG gm rises about 14 percent at low R. The CS runs in strong inversion near velocity saturation and its degenerated gm hardly follows, so the untrimmed imbalance moved from -0.7 dB at ss_cold to +2.2 dB at ff_hot_rclow, more than the trim could reach. Three changes brought the code 8 imbalance to between -0.74 and +1.25 dB at the lock corners: R_cg lowered from 300 to 240 ohm with R_cs at 107 ohm (n = 2.25), the degeneration unit lowered from 39 to 30 ohm, and the trim switches doubled, so that their on-resistance stays near a quarter of each branch at 85 C and the trim keeps its reach.
+The constant-gm bias holds the CG gm near 1/R, so the CG gm rises about 14 percent at low R. The CS runs in strong inversion near velocity saturation and its degenerated gm hardly follows, so the untrimmed imbalance moved from -0.7 dB at ss_cold to +2.2 dB at ff_hot_rclow, more than the trim could reach. Four changes brought the code 8 imbalance to between -0.28 and +1.10 dB at the lock corners: R_cg lowered from 300 to 240 ohm, n lowered from 2.5 to 2.14 (seven and fifteen 1.68 kohm units), the degeneration unit lowered from 39 to 26 ohm, and the trim switches doubled, so that their on-resistance stays near a quarter of each branch at 85 C and the trim keeps its reach.
 
 4.6 CS headroom with a larger R_cs
 ----------------------------------
 
-R_cs of 120 ohm left the CS cascode 70 mV above Vdsat at ss_hot_rclow. R_cs at 107 ohm gives 155 mV. A longer CS cascode (L = 0.25 um) was tried for output resistance and raised the cascode's Vgs, which lost more at ss_hot_rclow than it gained at ff_hot_rclow, so it was not kept.
+R_cs of 120 ohm left the CS cascode 70 mV above Vdsat at ss_hot_rclow. At 112 ohm it keeps 190 mV there, after the bias change of 4.7. A longer CS cascode (L = 0.25 um) was tried for output resistance and raised the cascode's Vgs, which lost more at ss_hot_rclow than it gained at ff_hot_rclow, so it was not kept.
+
+4.7 Bias current against supply and process
+-------------------------------------------
+
+The constant-gm core of the first cut ran its nfets in strong inversion and its mirror pfets at L = 0.5 um. RFIN then moved 93 mV at tt from 1.62 to 1.98 V, because every pfet copy and the core's own mirror changed their ratios through channel-length modulation, and the CG, which runs near weak inversion, lost gm at the ff corners, where the core's strong-inversion current falls with mobility (Rin 67 ohm at ff_hot_rchigh). The core nfets now run near weak inversion at L = 8 um (drain-induced threshold shift would otherwise move the 55 mV across Rcore), every mirror pfet is L = 2 um, and the start-up sense device is ten times wider, because with NBIAS near the threshold the old one left the kick on (KICK at 0.66 V). RFIN now moves 44 mV at tt over the supply range. The CG current was then raised 9 percent, with the sink and CG copies narrowed to 4.6 um, which took S11 at ff_hot_rchigh from -8.08 to -8.40 dB and left the CG 106 mV above Vdsat at ss_hot_rclow.
 
 5. Revision 2 noise figure attempts
 ===================================
@@ -136,13 +141,18 @@ The noise rows were run at every lock corner on the schematic after each change.
      - 4.70 / 5.74 dB
      - 4.88 / 5.86 dB
      - 4.73 / 5.99 dB
-   * - 3. Kept: cascode 120 um, R_cg 240 ohm, R_cs 107 ohm, R_sink 155 ohm, 30 ohm degeneration units, doubled switches
+   * - 3. Cascode 120 um, R_cg 240 ohm, R_cs 107 ohm, R_sink 155 ohm, 30 ohm degeneration units, doubled switches
      - 4.37 / 4.98 dB
      - 5.14 / 5.88 dB
      - 5.28 / 6.00 dB
      - 5.00 / 6.00 dB
+   * - 4. Kept: weak-inversion bias core, L = 2 um mirrors, CG current up 9 percent, n = 2.14, 26 ohm units
+     - 4.40 / 4.98 dB
+     - 5.19 / 5.91 dB
+     - 5.31 / 6.03 dB
+     - 4.92 / 5.88 dB
 
-Attempt 1 had the lowest noise, with a 27 degree phase error, the CG sink 47 mV short of saturation, the CG replica pfet 0 mV above Vdsat at ss_hot_rclow, and code 8 unbalanced by 2.2 dB. Attempts 2 and 3 traded noise for headroom, phase and balance, and attempt 3 meets every other binding row at every lock corner. The budget at tt and 0.9 GHz, recomputed from the noise bench's device contributions of attempt 3, is the following.
+Attempt 1 had the lowest noise, with a 27 degree phase error, the CG sink 47 mV short of saturation, the CG replica pfet 0 mV above Vdsat at ss_hot_rclow, and code 8 unbalanced by 2.2 dB. Attempts 2 to 4 traded noise for headroom, phase, balance and match, and attempt 4 meets every other binding row at every lock corner on the schematic. The budget at tt and 0.9 GHz, recomputed from the noise bench's device contributions of attempt 4, is the following.
 
 .. list-table::
    :header-rows: 1
@@ -150,30 +160,30 @@ Attempt 1 had the lowest noise, with a 27 degree phase error, the CG sink 47 mV 
 
    * - Source
      - Budget (F - 1)
-     - Attempt 3 (F - 1)
+     - Attempt 4 (F - 1)
    * - CS device
      - 0.45
-     - 0.74
+     - 0.78
    * - Loads R_cg and R_cs
      - 0.20
-     - 0.30
+     - 0.28
    * - CG sink and its resistor
      - 0.18
-     - 0.30
+     - 0.31
    * - Followers and their sinks
      - 0.19
      - 0.22
    * - Degeneration and switches
      - 0.06
-     - 0.10
-   * - CG residual and cascode
+     - 0.09
+   * - CG residual and cascodes
      - 0.08
-     - 0.04
+     - 0.05
    * - Total
      - 1.16
-     - 1.73
+     - 1.75
 
-The term that blocks the rows is the CS device. Its F - 1 is near gamma/(gm Rs) with gamma near 1.45 plus flicker, at 74 mS, and gm cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.08 dB today) and more current breaks the CS headroom at ss_hot_rclow. The sink and its resistor are the second term, because the stack at ss_hot_rclow leaves 155 ohm for R_sink. At 85 C device noise rises by about 1.2 while the source stays at 290 K, which takes NF to 5.0 to 5.3 dB at 0.9 GHz at the hot lock corners. Both noise rows stay pending with these figures. Closing them needs a change of architecture or of the power and input-capacitance budgets, for example a CS in moderate inversion behind a lower-capacitance input, which is outside the widths and currents tried here.
+The term that blocks the rows is the CS device. Its F - 1 is near gamma/(gm Rs) with gamma near 1.45 plus flicker, at 74 mS, and gm cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.40 dB today) and more current breaks the CS headroom at ss_hot_rclow. The sink and its resistor are the second term, because the stack at ss_hot_rclow leaves 155 ohm for R_sink. At 85 C device noise rises by about 1.2 while the source stays at 290 K, which takes NF to 4.9 to 5.3 dB at 0.9 GHz at the hot lock corners. Both noise rows stay pending with these figures. Closing them needs a change of architecture or of the power and input-capacitance budgets, for example a CS in moderate inversion behind a lower-capacitance input, which is outside the widths and currents tried here.
 
 6. Trim range
 =============
@@ -189,28 +199,28 @@ The trim search chose the codes below in the schematic sign-off run (``signoff r
      - Largest code 8 imbalance
      - Largest imbalance at the chosen code
    * - Lock corners
-     - 3 to 15
-     - 1.25 dB (ff_hot_rclow)
-     - 0.83 dB (ff_hot_rclow)
+     - 6 to 15
+     - 1.10 dB (ff_hot_rclow)
+     - 0.74 dB (ff_hot_rclow)
    * - 30 mismatch samples at tt
-     - 2 to 13
-     - 0.94 dB (sample 18)
-     - 0.07 dB (sample 16)
+     - 3 to 9
+     - 0.64 dB (sample 12)
+     - 0.06 dB (sample 19)
    * - Six crossings
-     - 5 to 15
-     - 1.05 dB (ff_cold_rclow)
-     - 0.56 dB (ff_cold_rclow)
+     - 4 to 15
+     - 0.80 dB (ff, 1.98 V, -20 C, low R and C)
+     - 0.36 dB (ff, 1.98 V, -20 C, low R and C)
 
-The lowest code chosen is 2, so two codes stay spare below. Three lock corners (ss_hot_rclow, ff_hot_rclow, ff_hot_rchigh) and one crossing (ff_cold_rclow) choose code 15, the end of the range, so no code stays spare above, which the range needs. The imbalance row is still met there, with 0.83 dB at worst. The range is listed in signoff/pending.
+The lowest code chosen is 3, so three codes stay spare below. Three lock corners (ss_hot_rclow, ff_hot_rclow, ff_hot_rchigh) and one crossing (ff, 1.98 V, -20 C, low R and C) choose code 15, the end of the range, so no code stays spare above, which the range needs. The imbalance row is still met there, with 0.74 dB at worst. The binary conductance trim has its large steps at the low codes, and with the largest step at 0.28 dB (code 0 to 1 at tt) its reach above code 8 is 0.52 dB at tt and 0.37 dB at ff_hot_rclow, while that corner needs 1.10 dB. Placing code 8 higher would push the mismatch samples below code 0, so the range is listed in signoff/pending until the corner spread of the balance point is reduced.
 
 7. Crossings
 ============
 
-The ac, noise, trim, startup and headroom benches were run once on the schematic at the six crossings, by ``make crossings`` (scripts/crossings.toml, which signoff runs with ngbehavior=hsa in its .spiceinit). The table gives the figures. NF is at code 8, imbalance and phase error at the chosen code.
+The ac, noise, trim, startup and headroom benches were run once on the schematic at the six crossings, by ``make crossings`` (scripts/crossings.toml, which signoff runs with ngbehavior=hsa in its .spiceinit). The table gives the figures. NF is at code 8, imbalance and phase error at the chosen code, and the margins are the smallest device margin and that of the CG gate replica pfet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 11 11 13 13 14 16 12 12
+   :widths: 22 10 10 12 12 14 12 11 14
 
    * - Crossing
      - Gain (dB)
@@ -220,60 +230,60 @@ The ac, noise, trim, startup and headroom benches were run once on the schematic
      - Code, imbalance
      - Phase error (deg)
      - Start-up (us)
-     - Margin (mV)
+     - Margins (mV)
    * - ss, 1.62 V, 85 C, high R and C
-     - 15.51
-     - -8.66
-     - 4.83
-     - 5.88
-     - 7, 0.06 dB
-     - 0.6
-     - 2.35
-     - 150
+     - 16.28
+     - -9.10
+     - 4.79
+     - 5.76
+     - 10, 0.04 dB
+     - 2.2
+     - 2.31
+     - 148, 225
    * - ff, 1.98 V, -20 C, low R and C
-     - 16.87
-     - -9.75
-     - 4.02
-     - 4.21
-     - 15, 0.56 dB
-     - 2.8
-     - 1.50
-     - 192
+     - 16.97
+     - -9.73
+     - 4.07
+     - 4.26
+     - 15, 0.36 dB
+     - 1.8
+     - 2.12
+     - 170, 738
    * - ff, 1.98 V, -20 C, high R and C
-     - 16.53
-     - -9.63
+     - 17.07
+     - -9.76
      - 3.64
-     - 4.03
-     - 9, 0.05 dB
-     - 0.9
-     - 2.25
-     - 173
+     - 3.99
+     - 11, 0.04 dB
+     - 0.7
+     - 2.93
+     - 172, 777
    * - ss, 1.62 V, -20 C, low R and C
-     - 15.82
-     - -9.57
-     - 4.22
-     - 4.75
-     - 9, 0.02 dB
-     - 2.6
-     - 1.53
-     - 111
-   * - tt, 1.62 V, 85 C
-     - 15.79
-     - -9.27
-     - 4.91
-     - 5.72
-     - 8, 0.03 dB
-     - 0.5
-     - 1.97
-     - 158
-   * - tt, 1.98 V, -20 C
-     - 16.62
-     - -9.63
-     - 3.88
-     - 4.31
-     - 5, 0.01 dB
+     - 16.39
+     - -9.60
+     - 4.24
+     - 4.72
+     - 9, 0.03 dB
      - 0.6
-     - 1.88
-     - 157
+     - 1.69
+     - 119, 321
+   * - tt, 1.62 V, 85 C
+     - 16.25
+     - -9.39
+     - 4.92
+     - 5.69
+     - 9, 0.01 dB
+     - 1.5
+     - 2.02
+     - 153, 232
+   * - tt, 1.98 V, -20 C
+     - 16.97
+     - -9.65
+     - 3.91
+     - 4.33
+     - 4, 0.06 dB
+     - 1.1
+     - 2.56
+     - 156, 702
 
-The noise rows are missed at ss, 85 C, high R and C (4.83 and 5.88 dB) and at tt, 1.62 V, 85 C (4.91 and 5.72 dB), for the reasons of section 5. ff, 1.98 V, -20 C, low R and C chooses code 15 (section 6). Every other row is met at every crossing, the CG replica pfet keeps 251 mV or more, and the smallest device margin is 111 mV (ss, 1.62 V, -20 C, low R and C).
+The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.79 and 5.76 dB) and at tt, 1.62 V, 85 C (4.92 and 5.69 dB), for the reasons of section 5. ff, 1.98 V, -20 C, low R and C chooses code 15 (section 6). Every other row is met at every crossing.
