@@ -1,8 +1,10 @@
 # ---------------------------------------------------------------------------
-# test_headroom.py    Probe copies of the headroom bench
+# test_headroom.py    Tests of the headroom bench
 # ---------------------------------------------------------------------------
 
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -55,3 +57,97 @@ def test_a_changed_size_is_caught(tmp_path):
     core = instances(changed)
     with pytest.raises(AssertionError):
         assert bench["XPcs"] == core["XMcs"]
+
+
+# ---------------------------------------------------------------------------
+# Bench runs at typical on the real circuit
+# ---------------------------------------------------------------------------
+KIT        = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+MODELS     = ["continuous/parameters_fet_tt", "continuous/parameters_res_nom",
+              "continuous/parameters_cap_nom", "continuous/models_global",
+              "continuous/models_fet", "continuous/models_resistors",
+              "continuous/models_capacitors", "corners/tt", "corners/tt/specialized_cells",
+              "rescap/res_typical__cap_typical", "rescap/res_typical__cap_typical__lin"]
+SPICEINIT  = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+MARGIN     = re.compile(r"^margin (m_\w+) (\S+) V$")
+FIGURE     = re.compile(r"^(margin_min_mv|margin_cg_pfet_mv) = (\S+)$")
+
+
+def run_bench(folder, deck_text, bias_text=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = ["* typical corner", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for model in MODELS:
+        path = KIT / f"{model}.spice"
+        assert path.is_file(), f"kit file {path} not found"
+        header.append(f".include {path}")
+    header += [".temp 27", ".param vdd=1.8"]
+    lna = folder / "lna"
+    lna.mkdir(exist_ok=True)
+    for cell in ("gumbal_core", "gumbal_bias", "gumbal_sf", "gumbal_lna"):
+        text = (ROOT / "lna" / f"{cell}.spice").read_text()
+        if cell == "gumbal_bias" and bias_text is not None:
+            text = bias_text
+        (lna / f"{cell}.spice").write_text(text)
+    (folder / "benches").mkdir(exist_ok=True)
+    (folder / "benches" / "fixture.spice").write_text((ROOT / "benches" / "fixture.spice").read_text())
+    title, body = deck_text.split("\n", 1)
+    (folder / "run.sp").write_text(title + "\n" + "\n".join(header) + "\n" + body)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=600, stdin=subprocess.DEVNULL)
+    return result.stdout + result.stderr
+
+
+def margins(output):
+    found = {}
+    for line in output.splitlines():
+        match = MARGIN.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("typical"), BENCH.read_text())
+
+
+def test_smallest_margin_is_reported(typical):
+    assert "error" not in typical.lower(), typical[-2000:]
+    printed = margins(typical)
+    pfet = printed.pop("m_xmcgp")
+    found = figures(typical)
+    assert len(printed) == 31
+    assert found["margin_min_mv"] == pytest.approx(1e3 * min(printed.values()), abs=1e-3)
+    assert found["margin_cg_pfet_mv"] == pytest.approx(1e3 * pfet, abs=1e-3)
+
+
+def test_reversed_order_gives_the_same_worst(tmp_path, typical):
+    text = BENCH.read_text()
+    start = text.index("foreach name ")
+    stop = text.index("\n  let value", start)
+    names = text[start + len("foreach name "):stop].replace("\n+ ", " ").split()
+    reversed_text = text[:start] + "foreach name " + " ".join(reversed(names)) + text[stop:]
+    output = run_bench(tmp_path, reversed_text)
+    assert figures(output)["margin_min_mv"] == pytest.approx(figures(typical)["margin_min_mv"], abs=1e-3)
+    worst = [line for line in output.splitlines() if line.startswith("smallest margin at")]
+    expected = [line for line in typical.splitlines() if line.startswith("smallest margin at")]
+    assert worst == expected
+
+
+def test_missing_device_is_an_error(tmp_path):
+    bias = (ROOT / "lna" / "gumbal_bias.spice").read_text()
+    start = bias.index("XMcsc ")
+    stop = bias.index("\n", bias.index("\n", start) + 1)
+    output = run_bench(tmp_path, BENCH.read_text(), bias_text=bias[:start] + bias[stop + 1:])
+    assert "error" in output.lower()
