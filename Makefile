@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 
 CONFIG   := signoff/gumbal.toml
-BENCHES  := ac noise power tran stab startup trim
+BENCHES  := ac noise power tran stab startup headroom trim
 PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical trim test check clean
+.PHONY: all typical trim test check clean layout extract layout-png
 
 all: typical
 
@@ -32,13 +33,74 @@ trim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The verdict is the last line of the run. The pending list is printed
-# either way, and SIGNOFF FAIL or SIGNOFF ERROR fails the target.
-check: test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# Every configuration in signoff/ is run whole, after the core is drawn. The
+# verdict is the last line of each run. The pending list is printed either
+# way, and SIGNOFF FAIL or SIGNOFF ERROR of any run fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: test extract
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=$$?; \
+	done; \
 	echo; echo "Pending (signoff/pending):"; \
 	grep -v -e '^[[:space:]]*#' -e '^[[:space:]]*$$' signoff/pending; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Corner crossings outside CI
+# ---------------------------------------------------------------------------
+CROSSINGS         := ss_hot_rchigh ff_cold_rclow ff_cold_rchigh ss_cold_rclow \
+                     tt_hot_low tt_cold_high
+CROSSING_BENCHES  := ac noise trim startup headroom
+
+.PHONY: crossings
+# A missed row stops nothing, so that every crossing is recorded. The target
+# still fails at the end when any run did.
+crossings:
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim scripts/crossings.toml $$bench --corner $$corner \
+	            --samples 0 || status=1; \
+	    done; \
+	    mkdir -p build/crossings; rm -rf build/crossings/$$corner; \
+	    cp -r build/signoff/crossings.sim.trim/spec/trim/$$corner \
+	        build/crossings/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# Chosen trim codes of the last sign-off run and of the crossings
+.PHONY: trim-codes
+trim-codes:
+	@tclsh scripts/trim_codes.tcl build/signoff/gumbal/spec/trim build/crossings
+
+# ---------------------------------------------------------------------------
+# Layout of the core
+# ---------------------------------------------------------------------------
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS := build/layout/gumbal_core.gds
+
+# Magic keeps running after a script error, so the target checks that the
+# GDS was written.
+layout:
+	@mkdir -p build/layout
+	@rm -f $(CORE_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gumbal_core.tcl </dev/null
+	@test -s $(CORE_GDS)
+
+# The simulation netlist of the core: signoff's extraction with the fingers
+# merged and the resistor contact heads added (layout/extracted.tcl)
+CORE_EXT := build/extracted/gumbal_core.spice
+CORE_SIM := build/extracted/gumbal_core_sim.spice
+
+extract: layout
+	@rm -f $(CORE_EXT) $(CORE_SIM)
+	signoff extract signoff/gumbal_core.toml gumbal_core
+	tclsh layout/extracted.tcl $(CORE_EXT) $(CORE_SIM)
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py
 
 clean:
 	rm -rf build

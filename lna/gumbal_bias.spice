@@ -4,6 +4,9 @@
 * Fingers are 5 um wide unless noted, junction areas as in gumbal_core.
 * A mirror unit is one pfet finger, w=20 l=2, at 5 uA. L = 2 holds the
 * mirror ratios within a few percent from 1.62 to 1.98 V.
+* Every res_generic_po carries its two contact heads in r, because the
+* kit's model holds the body alone: 152 ohm a poly contact and floor(w/0.34)
+* contacts an end, as drawn.
 
 .subckt gumbal_bias IBIAS EN SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS SFGATE
 + SFSINK VDD VSS
@@ -55,7 +58,7 @@ XMcore5  PBIAS NBIAS CORESRC VSS sky130_fd_pr__nfet_01v8 w=96 l=8 nf=6
 +        ad=13.92 as=16.24 pd=98.74 ps=115.2
 
 * 5.7 kohm, the same poly as the core resistors
-XRcore   CORESRC VSS sky130_fd_pr__res_generic_po w=1 l=112
+XRcore   CORESRC VSS sky130_fd_pr__res_generic_po w=1 l=108.77 r=152
 
 * two units per branch
 XMcorep1 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2
@@ -86,16 +89,18 @@ XMkick   PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 * ---------------------------------------------------------------------------
 * CG sink replica
 * ---------------------------------------------------------------------------
-* 6 units for 1:43.5 of 1.3 mA
+* 6 units for 1:45.5 of 1.3 mA
 XMsinkp  SINKREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6
 +        ad=17.4 as=23.2 pd=121.7 ps=162.3
 
-* one 4.6 um finger of the sink at its length and density
-XMsinkr  SINKREF SINKREF SINKREFSRC VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.25 nf=1
-+        ad=1.334 as=1.334 pd=9.78 ps=9.78
+* a 2.2 um finger at the sink's length and density, 1:45.5
+XMsinkr  SINKREF SINKREF SINKREFSRC VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1
++        ad=0.638 as=0.638 pd=4.98 ps=4.98
 
-* 6.74 kohm, 43.5 x 155 ohm
-XRsinkr  SINKREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=271.9
+* 6.74 kohm, 43.5 x 155 ohm. It is below the 45.5 of the width ratio, so
+* that the copy sits lower on its resistor than the sink and the sink runs
+* near 1.25 mA at tt.
+XRsinkr  SINKREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=269.52 r=60.8
 
 * ---------------------------------------------------------------------------
 * Low-density pfet reference
@@ -118,7 +123,7 @@ XMcgp    CGREF PBLOW VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=2 nf=24
 +        ad=69.6 as=72.5 pd=493.9 ps=514.5
 XMcgr    CGREF CGREF RFREF VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=1
 +        ad=1.334 as=1.334 pd=9.78 ps=9.78
-XRrfref  RFREF VSS sky130_fd_pr__res_generic_po w=2 l=645.64
+XRrfref  RFREF VSS sky130_fd_pr__res_generic_po w=2 l=643.18 r=60.8
 
 * ---------------------------------------------------------------------------
 * CS replica
@@ -136,10 +141,10 @@ XMcsc    CSREF CASBIAS CSREFD VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1
 XMcsr    CSREFD CSREF CSREFSRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +        ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* code 8 degeneration at 40 times: fixed branch 173 ohm, weight-8 branch
-* 130 ohm with a 1:40 copy of its switch
-XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=6.99
-XRcsseg  CSREFSRC CSREFSEG sky130_fd_pr__res_generic_po w=2 l=5.25
+* code 8 degeneration at 40 times: fixed branch 227 ohm, weight-8 branch
+* 171 ohm with a 1:40 copy of its switch
+XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=6.72 r=60.8
+XRcsseg  CSREFSRC CSREFSEG sky130_fd_pr__res_generic_po w=2 l=4.43 r=60.8
 XMcssw   CSREFSEG VDD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
 +        ad=1.74 as=3.48 pd=12.58 ps=25.16
 
@@ -156,7 +161,7 @@ XMcasr   CASREF CASREF CASREFSRC VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
 
 * 7 kohm puts CASSRC near 0.32 V. With the core current, I*R follows the
 * core overdrive and so the CS saturation voltage.
-XRcasr   CASREFSRC VSS sky130_fd_pr__res_generic_po w=1 l=137.1
+XRcasr   CASREFSRC VSS sky130_fd_pr__res_generic_po w=1 l=134.1 r=152
 
 * ---------------------------------------------------------------------------
 * Follower sink replica
@@ -181,7 +186,7 @@ XMsfr    SFREF SFREF SFREFSRC VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 nf=1
 +        ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * 5.76 kohm, 32 x 180 ohm
-XRsfr    SFREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=232.31
+XRsfr    SFREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=229.86 r=60.8
 
 * ---------------------------------------------------------------------------
 * Disable clamps

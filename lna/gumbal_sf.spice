@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
 * gumbal_sf.spice    AC-coupled source-follower output pair
 * ---------------------------------------------------------------------------
-* Fingers are 5 um wide, junction areas as in gumbal_core.
+* Fingers are 5 um wide, junction areas as in gumbal_core. The source
+* resistors carry their contact heads in r, as in gumbal_core.
 
 .subckt gumbal_sf INP INN OUTP OUTN GATEBIAS SINKBIAS VDD VSS
 
@@ -21,7 +22,7 @@ XMfp    VDD GATEP OUTP VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
 * the gate stays near 1.25 V at ss_cold
 XMsp    OUTP SINKBIAS SINKP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
 +       ad=11.6 as=13.05 pd=84.64 ps=95.22
-XRsp    SINKP VSS sky130_fd_pr__res_generic_po w=4 l=14.7
+XRsp    SINKP VSS sky130_fd_pr__res_generic_po w=4 l=12.44 r=27.64
 
 * ---------------------------------------------------------------------------
 * OUTN follower
@@ -32,7 +33,7 @@ XMfn    VDD GATEN OUTN VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
 XMsn    OUTN SINKBIAS SINKN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
 +       ad=11.6 as=13.05 pd=84.64 ps=95.22
-XRsn    SINKN VSS sky130_fd_pr__res_generic_po w=4 l=14.7
+XRsn    SINKN VSS sky130_fd_pr__res_generic_po w=4 l=12.44 r=27.64
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

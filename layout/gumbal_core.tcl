@@ -1,0 +1,900 @@
+# ---------------------------------------------------------------------------
+# gumbal_core.tcl    Layout of the CG and CS core
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Sizes, as in lna/gumbal_core.spice
+# ---------------------------------------------------------------------------
+# Transistor widths are totals (w) over nf fingers, as in the netlist. Every
+# resistor unit of one kind has the same w and l. MIM sides are w and l, and
+# ceq_output names the output that carries the equaliser.
+array set size {
+    cg_w          200     cg_l          0.15    cg_nf         40
+    cgc_w         120     cgc_l         0.15    cgc_nf        24
+    cs_w          320     cs_l          0.15    cs_nf         64
+    cas_w         240     cas_l         0.15    cas_nf        48
+    sink_w        100     sink_l        0.15    sink_nf       20
+    cgdec_w       600     cgdec_l       1       cgdec_nf      60
+    casdec_w      160     casdec_l      1       casdec_nf     16
+    sw0_w         60      sw0_l         0.15    sw0_nf        12
+    sw1_w         120     sw1_l         0.15    sw1_nf        24
+    sw2_w         240     sw2_l         0.15    sw2_nf        48
+    sw3_w         480     sw3_l         0.15    sw3_nf        96
+    rload_w       1.5     rload_l       48.09
+    rcg_units     7       rcs_units     15
+    rsink_w       4       rsink_l       10.43
+    rdeg_w        6       rdeg_l        2.0
+    rdeg_fixed    6
+    seg0_units    1       seg1_units    2       seg2_units    4       seg3_units    8
+    rhigh_w       0.35    rcsg_l        19.3    rt_l          19.3
+    ceq_w         10      ceq_l         10      ceq_output    CSOUT
+    cblock_w      49.85   cblock_l      49.85
+    ct_w          15.66   ct_l          15.66
+}
+
+# Layout choices that the netlist does not fix
+array set plan {
+    rload_space   0.5
+    rdeg_space    0.5
+    ring_margin   3.0
+}
+
+set out_dir  [file normalize [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]]
+file mkdir $out_dir
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [grid [expr {min($x0, $x1)}]]
+    set xb [grid [expr {max($x0, $x1)}]]
+    set ya [grid [expr {min($y0, $y1)}]]
+    set yb [grid [expr {max($y0, $y1)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc hwire {layer x0 x1 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+proc vwire {layer x y0 y1 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+# Metals below and above each cut, with their enclosures
+array set via_metals {
+    mcon  {li 0.0  m1 0.06}
+    via1  {m1 0.09 m2 0.09}
+    via2  {m2 0.09 m3 0.07}
+    via3  {m3 0.09 m4 0.07}
+}
+
+proc cut {kind x0 y0 x1 y1} {
+    global via_metals
+    foreach {metal grow} $via_metals($kind) {
+        rect $metal [expr {$x0 - $grow}] [expr {$y0 - $grow}] \
+            [expr {$x1 + $grow}] [expr {$y1 + $grow}]
+    }
+    rect $kind $x0 $y0 $x1 $y1
+}
+
+# Cut stack centred on (x, y), from one metal up to another
+proc stack {x y width height from to} {
+    set order {m1 m2 m3 m4}
+    set cuts  {via1 via2 via3}
+    set hw [expr {$width / 2.0}]
+    set hh [expr {$height / 2.0}]
+    for {set i [lsearch $order $from]} {$i < [lsearch $order $to]} {incr i} {
+        cut [lindex $cuts $i] [expr {$x - $hw}] [expr {$y - $hh}] \
+            [expr {$x + $hw}] [expr {$y + $hh}]
+    }
+
+    # metal3 and metal4 patches must hold 0.24 um2
+    set pw [expr {max($hw + 0.09, 0.25)}]
+    set ph [expr {max($hh + 0.09, 0.25)}]
+    foreach metal [lrange $order [expr {[lsearch $order $from] + 1}] [lsearch $order $to]] {
+        if {$metal in {m3 m4}} {
+            rect $metal [expr {$x - $pw}] [expr {$y - $ph}] [expr {$x + $pw}] [expr {$y + $ph}]
+        }
+    }
+}
+
+proc label_port {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name FreeSans 0.5 0 0 0 c $layer
+    port make
+}
+
+# Substrate tap row of psd, li and metal1, tied to VSS
+proc tap_row {x0 x1 y} {
+    box values [grid $x0]um [grid [expr {$y - 0.085}]]um [grid $x1]um [grid [expr {$y + 0.085}]]um
+    sky130::subconn_draw
+    rect mcon [expr {$x0 + 0.5}] [expr {$y - 0.085}] [expr {$x1 - 0.5}] [expr {$y + 0.085}]
+    rect m1 [expr {$x0 - 0.1}] [expr {$y - 0.23}] [expr {$x1 + 0.1}] [expr {$y + 0.23}]
+}
+
+# Generator cells are made once for each set of parameters
+proc device_cell {device args} {
+    global device_cells
+    set key "$device $args"
+    if {![info exists device_cells($key)]} {
+        set device_cells($key) [magic::gencell_makecell sky130::$device {*}$args]
+    }
+    return $device_cells($key)
+}
+
+proc place {cell x y {orient 0}} {
+    load gumbal_core
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# ---------------------------------------------------------------------------
+# Transistor row
+# ---------------------------------------------------------------------------
+# Fingers of one device, centred on (xc, yc). Strips alternate between net
+# a (outer, the source for an even nf) and net b; bar a is the lower metal2
+# bar and bar b the upper one. Gates below 0.26 um are contacted on one
+# side only, alternating top and bottom, so the two gate bars are joined by
+# metal3 straps at both ends.
+#
+# Each dummy is a finger of its own beyond a diffusion break, with every
+# terminal on VSS. A dummy that shared diffusion with the device would keep
+# a source or drain on a signal net, and LVS counts it as a device.
+proc mos_row {xc yc w_total l nf {dummies 1}} {
+    set w  [expr {double($w_total) / $nf}]
+    set cell [device_cell sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0]
+    place $cell $xc $yc
+
+    set he [expr {max(0.0925, $l / 2.0)}]
+    set he [expr {ceil($he * 200.0 - 1e-6) / 200.0}]
+    set pitch [expr {2.0 * ($he + 0.145)}]
+    set alternate [expr {$l < 0.26}]
+
+    set strips {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend strips [expr {$xc + ($j - $nf / 2.0) * $pitch}]
+    }
+    set fingers {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend fingers [expr {$xc + ($k - ($nf - 1) / 2.0) * $pitch}]
+    }
+
+    set hw [expr {$w / 2.0}]
+    set offset [expr {0.76 + $l / 2.0}]
+    set reach [expr {$dummies ? ($offset + $l / 2.0 + 0.46) : 0.4}]
+    dict set row xc $xc
+    dict set row yc $yc
+    dict set row w $w
+    dict set row pitch $pitch
+    dict set row strips $strips
+    dict set row fingers $fingers
+    dict set row x0 [expr {[lindex $strips 0] - $reach}]
+    dict set row x1 [expr {[lindex $strips end] + $reach}]
+    dict set row bar_a [list [expr {$yc - $hw + 0.2}] [expr {$yc - 0.35}]]
+    dict set row bar_b [list [expr {$yc + 0.35}] [expr {$yc + $hw - 0.2}]]
+    dict set row gate_top [expr {$yc + $hw + 0.38}]
+    dict set row gate_bottom [expr {$yc - $hw - 0.38}]
+    dict set row rail_top [expr {$yc + $hw + 1.0}]
+    dict set row rail_bottom [expr {$yc - $hw - 1.0}]
+
+    # source and drain bars
+    foreach net {a b} {
+        lassign [dict get $row bar_$net] ya yb
+        rect m2 [expr {[lindex $strips 0] - 0.3}] $ya [expr {[lindex $strips end] + 0.3}] $yb
+        for {set j [expr {$net eq "a" ? 0 : 1}]} {$j <= $nf} {incr j 2} {
+            set x [lindex $strips $j]
+            rect m1 [expr {$x - 0.185}] [expr {$ya + 0.01}] [expr {$x + 0.185}] [expr {$yb - 0.01}]
+            rect via1 [expr {$x - 0.13}] [expr {$ya + 0.1}] [expr {$x + 0.13}] [expr {$yb - 0.1}]
+        }
+    }
+
+    # gate bars
+    set top {}
+    set bottom {}
+    for {set k 0} {$k < $nf} {incr k} {
+        if {!$alternate || ($k % 2) == 1} {lappend top [lindex $fingers $k]}
+        if {!$alternate || ($k % 2) == 0} {lappend bottom [lindex $fingers $k]}
+    }
+    set pad [expr {$alternate ? 0.145 : ($l / 2.0 - 0.02)}]
+    set ty0 [expr {$yc + $hw + 0.16}]
+    set ty1 [expr {$yc + $hw + 0.6}]
+    rect m1 [expr {[lindex $top 0] - $pad}] $ty0 [expr {[lindex $top end] + $pad}] $ty1
+    rect m1 [expr {[lindex $bottom 0] - $pad}] [expr {2 * $yc - $ty0}] \
+        [expr {[lindex $bottom end] + $pad}] [expr {2 * $yc - $ty1}]
+
+    # gate straps
+    if {$alternate} {
+        set left  [lindex $fingers 1]
+        set right [lindex $fingers [expr {$nf - 2}]]
+    } else {
+        set left  [lindex $fingers 0]
+        set right [lindex $fingers end]
+    }
+    dict set row strap_left $left
+    dict set row strap_right $right
+    if {$alternate} {
+        foreach x [list $left $right] {
+            stack $x [dict get $row gate_top] 0.28 0.28 m1 m3
+            stack $x [dict get $row gate_bottom] 0.28 0.28 m1 m3
+            vwire m3 $x [dict get $row gate_bottom] [dict get $row gate_top] 0.5
+        }
+    }
+
+    # dummies, covered in metal1 from rail to rail
+    if {$dummies} {
+        set dummy [device_cell sky130_fd_pr__nfet_01v8 w $w l $l nf 1 guard 0]
+        set half [expr {$l / 2.0 + 0.26}]
+        foreach x [list [expr {[lindex $strips 0] - $offset}] [expr {[lindex $strips end] + $offset}]] {
+            place $dummy $x $yc
+            rect m1 [expr {$x - $half}] [dict get $row rail_bottom] [expr {$x + $half}] [dict get $row rail_top]
+        }
+    }
+    return $row
+}
+
+# Bar a to the bottom tap row at both ends, for sources on VSS
+proc tie_bar_a {row} {
+    lassign [dict get $row bar_a] ya yb
+    set yr [dict get $row rail_bottom]
+    foreach x [list [expr {[lindex [dict get $row strips] 0] - 0.55}] \
+                   [expr {[lindex [dict get $row strips] end] + 0.55}]] {
+        rect m2 [expr {$x - 0.3}] $yr [expr {$x + 0.3}] $yb
+        cut via1 [expr {$x - 0.13}] [expr {$yr - 0.13}] [expr {$x + 0.13}] [expr {$yr + 0.13}]
+    }
+}
+
+# Bar b to the top tap row at both ends, for the MOS capacitors
+proc tie_bar_b {row} {
+    lassign [dict get $row bar_b] ya yb
+    set yr [dict get $row rail_top]
+    foreach x [list [expr {[lindex [dict get $row strips] 0] - 0.55}] \
+                   [expr {[lindex [dict get $row strips] end] + 0.55}]] {
+        rect m2 [expr {$x - 0.3}] $ya [expr {$x + 0.3}] $yr
+        cut via1 [expr {$x - 0.13}] [expr {$yr - 0.13}] [expr {$x + 0.13}] [expr {$yr + 0.13}]
+    }
+}
+
+# Metal3 verticals from a bar at chosen x positions to another height
+proc bar_drop {row net xs y_to {width 0.6}} {
+    lassign [dict get $row bar_$net] ya yb
+    set ym [expr {($ya + $yb) / 2.0}]
+    set hh [expr {($yb - $ya) / 2.0 - 0.1}]
+    foreach x $xs {
+        cut via2 [expr {$x - 0.2}] [expr {$ym - $hh}] [expr {$x + 0.2}] [expr {$ym + $hh}]
+        vwire m3 $x $ym $y_to $width
+    }
+}
+
+# Positions of metal3 verticals over a row, clear of the gate straps
+proc drop_positions {row first last {step 2.4}} {
+    set left  [expr {max([dict get $row strap_left] + 1.0, $first)}]
+    set right [expr {min([dict get $row strap_right] - 1.0, $last)}]
+    set xs {}
+    for {set x $left} {$x <= $right + 1e-6} {set x [expr {$x + $step}]} {
+        lappend xs $x
+    }
+    return $xs
+}
+
+# ---------------------------------------------------------------------------
+# Passive devices
+# ---------------------------------------------------------------------------
+# Resistor unit centred on (x, y), vertical unless turned; returns the two
+# contact pads (top then bottom, or right then left)
+proc res_unit {model w l x y {turned 0}} {
+    if {$model eq "generic"} {
+        set cell [device_cell sky130_fd_pr__res_generic_po w $w l $l guard 0]
+        set pad_x [expr {$w / 2.0 - 0.1}]
+        set pad_in 0.1
+        set pad_out 2.0
+    } else {
+        set cell [device_cell sky130_fd_pr__res_high_po_0p35 w $w l $l guard 0]
+        set pad_x 0.125
+        set pad_in -0.05
+        set pad_out 2.05
+    }
+    set hl [expr {$l / 2.0}]
+    if {$turned} {
+        place $cell $x $y 90
+        return [list \
+            [list [expr {$x + $hl + $pad_in}] [expr {$y - $pad_x}] [expr {$x + $hl + $pad_out}] [expr {$y + $pad_x}]] \
+            [list [expr {$x - $hl - $pad_out}] [expr {$y - $pad_x}] [expr {$x - $hl - $pad_in}] [expr {$y + $pad_x}]]]
+    }
+    place $cell $x $y
+    return [list \
+        [list [expr {$x - $pad_x}] [expr {$y + $hl + $pad_in}] [expr {$x + $pad_x}] [expr {$y + $hl + $pad_out}]] \
+        [list [expr {$x - $pad_x}] [expr {$y - $hl - $pad_out}] [expr {$x + $pad_x}] [expr {$y - $hl - $pad_in}]]]
+}
+
+# MIM centred on (x, y); returns the bounding box and the top plate
+proc mim {w l x y} {
+    set cell [device_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    place $cell $x $y
+    global unit_um
+    lassign [box values] bx0 by0 bx1 by1
+    set bx0 [expr {$bx0 * $unit_um}]
+    set by0 [expr {$by0 * $unit_um}]
+    set bx1 [expr {$bx1 * $unit_um}]
+    set by1 [expr {$by1 * $unit_um}]
+    return [list [list $bx0 $by0 $bx1 $by1] \
+        [list [expr {$bx0 + 0.395}] [expr {$by0 + 0.395}] [expr {$bx1 - 1.855}] [expr {$by1 - 0.395}]]]
+}
+
+# Small metal1 landing beyond a narrow resistor pad, away from its poly
+proc pad_landing {pad side} {
+    lassign $pad x0 y0 x1 y1
+    set xm [expr {($x0 + $x1) / 2.0}]
+    if {$side eq "top"} {
+        rect m1 $x0 $y0 $x1 [expr {$y1 + 0.5}]
+        set y [expr {$y1 + 0.55}]
+    } else {
+        rect m1 $x0 [expr {$y0 - 0.5}] $x1 $y1
+        set y [expr {$y0 - 0.55}]
+    }
+    rect m1 [expr {$xm - 0.3}] [expr {$y - 0.3}] [expr {$xm + 0.3}] [expr {$y + 0.3}]
+    return [list $xm $y]
+}
+
+proc pad_centre {pad} {
+    lassign $pad x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+proc bar_centre {row net} {
+    lassign [dict get $row bar_$net] ya yb
+    return [expr {($ya + $yb) / 2.0}]
+}
+
+# Metal3 verticals joining a bar of one row to a bar of another
+proc link {row_a net_a row_b net_b xs} {
+    bar_drop $row_a $net_a $xs [bar_centre $row_b $net_b]
+    bar_drop $row_b $net_b $xs [bar_centre $row_a $net_a]
+}
+
+# Drop positions shared by two rows
+proc shared_positions {row_a row_b} {
+    set xs {}
+    foreach x [drop_positions $row_a -1e9 1e9] {
+        if {$x > [dict get $row_b strap_left] + 1.0 && $x < [dict get $row_b strap_right] - 1.0} {
+            lappend xs $x
+        }
+    }
+    return $xs
+}
+
+proc without {xs avoid {clear 1.2}} {
+    set kept {}
+    foreach x $xs {
+        set ok 1
+        foreach a $avoid {
+            if {abs($x - $a) < $clear} {set ok 0}
+        }
+        if {$ok} {lappend kept $x}
+    }
+    return $kept
+}
+
+proc row_width {w_total l nf {dummies 1}} {
+    set he [expr {max(0.0925, $l / 2.0)}]
+    set he [expr {ceil($he * 200.0 - 1e-6) / 200.0}]
+    return [expr {$nf * 2.0 * ($he + 0.145) + ($dummies ? 2.0 * (1.22 + $l) : 0.8)}]
+}
+
+# ---------------------------------------------------------------------------
+# Cell
+# ---------------------------------------------------------------------------
+drc off
+snap internal
+cellname create gumbal_core
+load gumbal_core
+box values 0 0 1um 1um
+set unit_um [expr {1.0 / [lindex [box values] 2]}]
+
+set fw      [expr {double($size(cg_w)) / $size(cg_nf)}]
+set sw_fw   [expr {double($size(sw0_w)) / $size(sw0_nf)}]
+set dec_fw  [expr {double($size(cgdec_w)) / $size(cgdec_nf)}]
+set xs1     0.0
+
+# ---------------------------------------------------------------------------
+# Trim gate filters
+# ---------------------------------------------------------------------------
+set ct_bw   [expr {$size(ct_w) + 1.86}]
+set ct_bh   [expr {$size(ct_l) + 0.4}]
+set rt_yc   [expr {$size(rt_l) / 2.0 + 2.7}]
+set band1_top [expr {$size(rt_l) + 5.6}]
+tap_row $xs1 [expr {$xs1 + 4 * ($ct_bw + 4.5)}] -1.5
+for {set k 0} {$k < 4} {incr k} {
+    set x0 [expr {$xs1 + $k * ($ct_bw + 4.5)}]
+    set ct($k) [mim $size(ct_w) $size(ct_l) [expr {$x0 + $ct_bw / 2.0}] [expr {$ct_bh / 2.0 + 0.5}]]
+    set rt_x($k) [expr {$x0 + $ct_bw + 1.5}]
+    set rt($k) [res_unit high $size(rhigh_w) $size(rt_l) $rt_x($k) $rt_yc]
+
+    # bottom plate to the tap row
+    set bx [expr {[lindex $ct($k) 0 0] + 1.0}]
+    vwire m3 $bx -1.5 [expr {[lindex $ct($k) 0 1] + 0.5}] 0.8
+    stack $bx -1.5 0.3 0.3 m1 m3
+
+    # pin
+    lassign [pad_landing [lindex $rt($k) 1] bottom] px py
+    label_port TRIM$k m1 $px $py
+}
+
+# ---------------------------------------------------------------------------
+# Trim switches and degeneration
+# ---------------------------------------------------------------------------
+set track_y0 [expr {$band1_top + 1.0}]
+set y_sw     [expr {$track_y0 + 4.0 + 1.2 + $sw_fw / 2.0}]
+set y_seg    [expr {$y_sw + $sw_fw / 2.0 + 1.0 + 1.6}]
+set y_deg    [expr {$y_seg + $size(rdeg_l) / 2.0 + 1.05}]
+set y_cssrc  [expr {$y_deg + $size(rdeg_l) / 2.0 + 1.05}]
+set deg_pitch [expr {$size(rdeg_w) + $plan(rdeg_space)}]
+
+# The fixed branch sits at the right end, next to the VSS pin.
+set groups [list dummy 1 seg0 $size(seg0_units) seg1 $size(seg1_units) seg2 $size(seg2_units) \
+                seg3 $size(seg3_units) fixed $size(rdeg_fixed) dummy 1]
+set i 0
+foreach {group count} $groups {
+    for {set n 0} {$n < $count} {incr n} {
+        set x [expr {$xs1 + $i * $deg_pitch + $size(rdeg_w) / 2.0}]
+        lappend deg_x($group) $x
+        res_unit generic $size(rdeg_w) $size(rdeg_l) $x $y_deg
+        incr i
+    }
+}
+set deg_x0 $xs1
+set deg_x1 [expr {$xs1 + $i * $deg_pitch}]
+
+# switch row rails
+set rail_sw_top    [expr {$y_sw + $sw_fw / 2.0 + 1.0}]
+set rail_sw_bottom [expr {$y_sw - $sw_fw / 2.0 - 1.0}]
+
+# top ends on CSSRC
+set hw_deg [expr {$size(rdeg_w) / 2.0}]
+set first [lindex $deg_x(seg0) 0]
+set last  [lindex $deg_x(fixed) end]
+rect m2 [expr {$first - $hw_deg + 0.1}] [expr {$y_cssrc - 0.6}] [expr {$last + $hw_deg - 0.1}] [expr {$y_cssrc + 0.6}]
+foreach group {fixed seg0 seg1 seg2 seg3} {
+    foreach x $deg_x($group) {
+        cut via1 [expr {$x - $hw_deg + 0.3}] [expr {$y_cssrc - 0.4}] [expr {$x + $hw_deg - 0.3}] [expr {$y_cssrc + 0.4}]
+    }
+}
+
+# fixed branch and dummies to VSS
+foreach x $deg_x(fixed) {
+    rect m1 [expr {$x - $hw_deg + 0.1}] $rail_sw_top [expr {$x + $hw_deg - 0.1}] [expr {$y_seg + 0.9}]
+}
+foreach x $deg_x(dummy) {
+    rect m1 [expr {$x - $hw_deg + 0.1}] $rail_sw_top [expr {$x + $hw_deg - 0.1}] [expr {$y_cssrc + 0.9}]
+}
+
+# segments, switches and gate filter tracks
+set sw_next -1e9
+for {set k 0} {$k < 4} {incr k} {
+    set xs $deg_x(seg$k)
+    set gx0 [expr {[lindex $xs 0] - $hw_deg + 0.1}]
+    set gx1 [expr {[lindex $xs end] + $hw_deg - 0.1}]
+    rect m2 $gx0 [expr {$y_seg - 0.6}] $gx1 [expr {$y_seg + 0.6}]
+    foreach x $xs {
+        cut via1 [expr {$x - $hw_deg + 0.3}] [expr {$y_seg - 0.4}] [expr {$x + $hw_deg - 0.3}] [expr {$y_seg + 0.4}]
+    }
+
+    set sw_width [row_width $size(sw${k}_w) $size(sw${k}_l) $size(sw${k}_nf)]
+    set sw_x0 [expr {max(($gx0 + $gx1 - $sw_width) / 2.0, $sw_next)}]
+    set sw($k) [mos_row [expr {$sw_x0 + $sw_width / 2.0}] $y_sw $size(sw${k}_w) $size(sw${k}_l) $size(sw${k}_nf)]
+    set sw_next [expr {$sw_x0 + $sw_width + 0.6}]
+    tie_bar_a $sw($k)
+    foreach x [drop_positions $sw($k) -1e9 1e9] {
+        if {$x < $gx0 + 0.5 || $x > $gx1 - 0.5} continue
+        bar_drop $sw($k) b [list $x] $y_seg
+        cut via2 [expr {$x - 0.2}] [expr {$y_seg - 0.4}] [expr {$x + 0.2}] [expr {$y_seg + 0.4}]
+    }
+
+    # gate to its filter
+    set ty [expr {$track_y0 + $k * 1.0}]
+    set gxs [dict get $sw($k) strap_left]
+    vwire m3 $gxs $ty [dict get $sw($k) gate_bottom] 0.5
+    cut via2 [expr {$gxs - 0.14}] [expr {$ty - 0.14}] [expr {$gxs + 0.14}] [expr {$ty + 0.14}]
+    set cx [expr {[lindex $ct($k) 1 0] + 1.0}]
+    set rx $rt_x($k)
+    set tx0 [expr {min($gxs, $cx, $rx) - 0.3}]
+    set tx1 [expr {max($gxs, $cx, $rx) + 0.3}]
+    hwire m2 $tx0 $tx1 $ty 0.5
+    stack $cx $ty 0.32 0.32 m2 m4
+    vwire m4 $cx [expr {[lindex $ct($k) 1 3] - 1.0}] $ty 1.0
+    lassign [pad_landing [lindex $rt($k) 0] top] px py
+    vwire m1 $px $py $ty 0.4
+    stack $px $ty 0.26 0.26 m1 m2
+}
+set sw_x1 [expr {max($deg_x1, [dict get $sw(3) x1] + 1.0)}]
+tap_row $deg_x0 $sw_x1 $rail_sw_top
+tap_row $deg_x0 $sw_x1 $rail_sw_bottom
+
+# CSSRC strap in metal4 over the top ends
+rect m4 [expr {$first - $hw_deg + 0.1}] $y_deg [expr {$last + $hw_deg - 0.1}] [expr {$y_cssrc + 0.9}]
+hwire m3 [expr {$first - $hw_deg + 0.1}] [expr {$last + $hw_deg - 0.1}] $y_cssrc 0.7
+foreach group {seg0 seg1 seg2 seg3 fixed} {
+    foreach x $deg_x($group) {
+        stack $x $y_cssrc [expr {$size(rdeg_w) - 1.2}] 0.5 m2 m4
+    }
+}
+
+# VSS plate in metal4 over the switches and the fixed branch. The rails
+# alone would add ohms to the degeneration.
+set vss_y0 [expr {$rail_sw_bottom - 0.5}]
+set vss_y1 [expr {$rail_sw_top + 0.5}]
+rect m4 $deg_x0 $vss_y0 $sw_x1 $vss_y1
+set fixed_x0 [expr {[lindex $deg_x(fixed) 0] - $hw_deg + 0.1}]
+set fixed_x1 [expr {[lindex $deg_x(dummy) end] + $hw_deg - 0.1}]
+rect m4 $fixed_x0 $vss_y1 $fixed_x1 [expr {$y_seg + 0.6}]
+foreach x $deg_x(fixed) {
+    stack $x $y_seg [expr {$size(rdeg_w) - 1.2}] 0.5 m1 m4
+    if {$x > [dict get $sw(3) x1] + 1.5} {
+        stack $x $rail_sw_top 0.6 0.26 m1 m4
+        stack $x $rail_sw_bottom 0.6 0.26 m1 m4
+    }
+}
+for {set k 0} {$k < 4} {incr k} {
+    set ya [bar_centre $sw($k) a]
+    foreach x [drop_positions $sw($k) -1e9 1e9] {
+        set x [expr {$x + 1.2}]
+        if {$x < [dict get $sw($k) strap_right] - 1.0} {
+            stack $x $ya 0.32 1.2 m2 m4
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Column positions
+# ---------------------------------------------------------------------------
+set width_cg   [expr {max([row_width $size(cg_w) $size(cg_l) $size(cg_nf)], \
+                          [row_width $size(cgc_w) $size(cgc_l) $size(cgc_nf)], \
+                          [row_width $size(sink_w) $size(sink_l) $size(sink_nf)])}]
+set width_cs   [expr {max([row_width $size(cs_w) $size(cs_l) $size(cs_nf)], \
+                          [row_width $size(cas_w) $size(cas_l) $size(cas_nf)])}]
+set xs2        [expr {$xs1 + $width_cg + 3.0}]
+set x_gap      [expr {$xs1 + $width_cg + 1.5}]
+
+set y_band4    [expr {$y_cssrc + 1.5}]
+set y_dec      [expr {$y_band4 + $dec_fw / 2.0 + 1.25}]
+set y_g        [expr {$y_dec + $dec_fw / 2.0 + 1.0 + $fw / 2.0 + 1.0}]
+set y_c        [expr {$y_g + $fw + 2.0}]
+
+# ---------------------------------------------------------------------------
+# CG sink and its source resistor
+# ---------------------------------------------------------------------------
+set w_sink [row_width $size(sink_w) $size(sink_l) $size(sink_nf)]
+set sink [mos_row [expr {$xs1 + $w_sink / 2.0}] $y_dec $size(sink_w) $size(sink_l) $size(sink_nf)]
+tap_row [expr {[dict get $sink x0] - 1.0}] [expr {[dict get $sink x1] + 0.6}] [dict get $sink rail_top]
+tap_row [expr {[dict get $sink x0] - 1.0}] [expr {[dict get $sink x1] + 0.6}] [dict get $sink rail_bottom]
+
+# bias pin on the left edge
+set x_pin_left [expr {$xs1 - 2.0}]
+set sx [dict get $sink strap_left]
+cut via3 [expr {$sx - 0.16}] [expr {[dict get $sink gate_bottom] - 0.16}] \
+    [expr {$sx + 0.16}] [expr {[dict get $sink gate_bottom] + 0.16}]
+hwire m4 $x_pin_left $sx [dict get $sink gate_bottom] 0.6
+label_port SINKBIAS m4 [expr {$x_pin_left + 0.3}] [dict get $sink gate_bottom]
+
+# ---------------------------------------------------------------------------
+# Cascode gate decoupling
+# ---------------------------------------------------------------------------
+set casdec [mos_row [expr {$xs2 + [row_width $size(casdec_w) $size(casdec_l) $size(casdec_nf) 0] / 2.0}] \
+                $y_dec $size(casdec_w) $size(casdec_l) $size(casdec_nf) 0]
+tie_bar_a $casdec
+set rs_len   [expr {$size(rsink_l) + 4.3}]
+set rs_x0    [expr {[dict get $casdec x1] + 1.5}]
+set rs_x1    [expr {$rs_x0 + $rs_len}]
+tap_row [expr {[dict get $casdec x0] - 1.0}] $rs_x1 [dict get $casdec rail_top]
+tap_row [expr {[dict get $casdec x0] - 1.0}] $rs_x1 [dict get $casdec rail_bottom]
+
+tie_bar_b $casdec
+
+# gate bar into the gap column
+set gy [dict get $casdec gate_top]
+rect m1 $x_gap [expr {$gy - 0.22}] [expr {[lindex [dict get $casdec fingers] 0]}] [expr {$gy + 0.22}]
+stack $x_gap $gy 0.28 0.28 m1 m3
+
+# sink source resistor, turned to fit the band. It is one unit, because
+# every extra pair of contact heads adds tens of ohms.
+set rs_y $y_dec
+set rs_pads [res_unit generic $size(rsink_w) $size(rsink_l) [expr {($rs_x0 + $rs_x1) / 2.0}] $rs_y 1]
+lassign [pad_centre [lindex $rs_pads 0]] rs_end_x rs_end_y
+lassign [lindex $rs_pads 0] ex0 ey0 ex1 ey1
+rect m1 [expr {$rs_end_x - 0.3}] $ey1 [expr {$rs_end_x + 0.3}] [dict get $casdec rail_top]
+
+# SINKSRC from sink bar a to the resistor
+set sink_end [expr {[lindex [dict get $sink strips] end] + 1.0}]
+lassign [dict get $sink bar_a] ya yb
+rect m2 [lindex [dict get $sink strips] end] $ya [expr {$sink_end + 0.4}] $yb
+set ysa [bar_centre $sink a]
+stack $sink_end $ysa 0.5 1.4 m2 m3
+lassign [pad_centre [lindex $rs_pads 1]] p0x p0y
+vwire m3 $sink_end $p0y $ysa 1.0
+stack $sink_end $p0y 0.5 1.4 m3 m4
+hwire m4 [expr {$sink_end - 0.5}] [expr {$p0x + 0.6}] $p0y 2.0
+stack $p0x $p0y 1.2 3.0 m1 m4
+
+# ---------------------------------------------------------------------------
+# CG and CS rows with their cascodes
+# ---------------------------------------------------------------------------
+set cg  [mos_row [expr {$xs1 + [row_width $size(cg_w) $size(cg_l) $size(cg_nf)] / 2.0}] \
+             $y_g $size(cg_w) $size(cg_l) $size(cg_nf)]
+set cgc [mos_row [expr {$xs1 + [row_width $size(cgc_w) $size(cgc_l) $size(cgc_nf)] / 2.0}] \
+             $y_c $size(cgc_w) $size(cgc_l) $size(cgc_nf)]
+set cs  [mos_row [expr {$xs2 + [row_width $size(cs_w) $size(cs_l) $size(cs_nf)] / 2.0}] \
+             $y_g $size(cs_w) $size(cs_l) $size(cs_nf)]
+set cas [mos_row [expr {$xs2 + [row_width $size(cas_w) $size(cas_l) $size(cas_nf)] / 2.0}] \
+             $y_c $size(cas_w) $size(cas_l) $size(cas_nf)]
+set rows_x1 [expr {max([dict get $cs x1], [dict get $cas x1]) + 1.0}]
+foreach y [list [dict get $cg rail_bottom] [dict get $cg rail_top] [dict get $cgc rail_top]] {
+    tap_row [expr {$xs1 - 0.6}] $rows_x1 $y
+}
+
+# CGMID and CASSRC between the rows
+link $cg b $cgc a [shared_positions $cg $cgc]
+link $cs b $cas a [shared_positions $cs $cas]
+
+# RFIN from the CG source to the sink drain
+set rf_xs [shared_positions $sink $cg]
+link $sink b $cg a $rf_xs
+
+# CSSRC from the CS source to the degeneration
+set cssrc_xs [without [drop_positions $cs -1e9 1e9] [list $p0x]]
+bar_drop $cs a $cssrc_xs $y_cssrc
+foreach x $cssrc_xs {
+    cut via2 [expr {$x - 0.2}] [expr {$y_cssrc - 0.4}] [expr {$x + 0.2}] [expr {$y_cssrc + 0.4}]
+}
+
+# The load array above the cascodes sets where the DC block may start. It
+# clears the equaliser on its left.
+set rl_pitch [expr {$size(rload_w) + $plan(rload_space)}]
+set rl_count [expr {$size(rcg_units) + $size(rcs_units) + 2}]
+set ceq_x1   [expr {[lindex [drop_positions $cgc -1e9 1e9] 0] + 1.2 - 1.5 + $size(ceq_w) + 1.86}]
+set rl_x0    [expr {max([dict get $cas xc] - $rl_count * $rl_pitch / 2.0, $ceq_x1 + 2.0)}]
+set xs3      [expr {max($xs2 + $width_cs + 3.0, $rl_x0 + $rl_count * $rl_pitch + 3.0)}]
+
+# ---------------------------------------------------------------------------
+# DC block, CS gate resistor and CG gate decoupling
+# ---------------------------------------------------------------------------
+set cb_bw [expr {$size(cblock_w) + 1.86}]
+set cb_bh [expr {$size(cblock_l) + 0.4}]
+set cb_y0 [expr {$y_g - $fw / 2.0 - 0.38 + 1.7}]
+set cblock [mim $size(cblock_w) $size(cblock_l) [expr {$xs3 + $cb_bw / 2.0}] [expr {$cb_y0 + $cb_bh / 2.0}]]
+lassign [lindex $cblock 0] cbx0 cby0 cbx1 cby1
+
+# RFIN to the top plate
+set rf_y [expr {$y_g - 0.6}]
+set rf_x [lindex $rf_xs 0]
+foreach x $rf_xs {
+    stack $x [expr {$y_g - 1.0}] 0.4 1.2 m2 m4
+}
+hwire m4 [expr {$rf_x - 0.5}] [expr {$cbx0 + 1.5}] $rf_y 1.0
+
+# CSGATE from the CS gate strap to the bottom plate
+hwire m3 [dict get $cs strap_right] [expr {$cbx0 + 0.5}] $y_g 0.8
+
+# CS gate resistor right of the block
+set rcsg_x [expr {$cbx1 + 2.0}]
+set rcsg_y [expr {($cby0 + $cby1) / 2.0}]
+set rcsg [res_unit high $size(rhigh_w) $size(rcsg_l) $rcsg_x $rcsg_y]
+lassign [pad_landing [lindex $rcsg 0] top] px py
+stack $px $py 0.3 0.3 m1 m3
+hwire m3 [expr {$cbx1 - 0.5}] [expr {$px + 0.3}] $py 0.6
+lassign [pad_landing [lindex $rcsg 1] bottom] csbias_x csbias_y
+
+# CG gate decoupling under the block
+set cgdec_width [row_width $size(cgdec_w) $size(cgdec_l) $size(cgdec_nf) 0]
+set cgdec_x0 [expr {max($xs3, $rs_x1 + 1.5)}]
+set cgdec [mos_row [expr {$cgdec_x0 + $cgdec_width / 2.0}] $y_dec $size(cgdec_w) $size(cgdec_l) $size(cgdec_nf) 0]
+tie_bar_a $cgdec
+tie_bar_b $cgdec
+tap_row [expr {[dict get $cgdec x0] - 1.0}] [expr {[dict get $cgdec x1] + 1.0}] [dict get $cgdec rail_top]
+tap_row [expr {[dict get $cgdec x0] - 1.0}] [expr {[dict get $cgdec x1] + 1.0}] [dict get $cgdec rail_bottom]
+
+# CGBIAS along the bottom of the CG row
+set cgb_y [dict get $cg gate_bottom]
+set cgb_x0 [dict get $cg strap_left]
+set cgb_x1 [dict get $cgdec strap_right]
+cut via3 [expr {$cgb_x0 - 0.16}] [expr {$cgb_y - 0.16}] [expr {$cgb_x0 + 0.16}] [expr {$cgb_y + 0.16}]
+hwire m4 [expr {$cgb_x0 - 0.3}] [expr {$cgb_x1 + 1.5}] $cgb_y 0.6
+stack $cgb_x1 [dict get $cgdec gate_top] 0.28 0.28 m1 m3
+vwire m3 $cgb_x1 [dict get $cgdec gate_top] $cgb_y 0.5
+cut via3 [expr {$cgb_x1 - 0.16}] [expr {$cgb_y - 0.16}] [expr {$cgb_x1 + 0.16}] [expr {$cgb_y + 0.16}]
+
+# CGCAS from the cascode strap down the gap column
+set cgcas_y [dict get $cgc gate_bottom]
+set sx [dict get $cgc strap_right]
+cut via3 [expr {$sx - 0.16}] [expr {$cgcas_y - 0.16}] [expr {$sx + 0.16}] [expr {$cgcas_y + 0.16}]
+hwire m4 $x_pin_left [expr {$x_gap + 0.3}] $cgcas_y 0.6
+cut via3 [expr {$x_gap - 0.16}] [expr {$cgcas_y - 0.16}] [expr {$x_gap + 0.16}] [expr {$cgcas_y + 0.16}]
+vwire m3 $x_gap [dict get $casdec gate_top] $cgcas_y 0.5
+label_port CGCAS m4 [expr {$x_pin_left + 0.3}] $cgcas_y
+
+# CASBIAS along the top of the cascode row to the left edge
+set casb_y [dict get $cas gate_top]
+set sx [dict get $cas strap_left]
+cut via3 [expr {$sx - 0.16}] [expr {$casb_y - 0.16}] [expr {$sx + 0.16}] [expr {$casb_y + 0.16}]
+hwire m4 $x_pin_left [expr {$sx + 0.3}] $casb_y 0.6
+label_port CASBIAS m4 [expr {$x_pin_left + 0.3}] $casb_y
+
+# ---------------------------------------------------------------------------
+# Load resistors
+# ---------------------------------------------------------------------------
+# R_cg and R_cs units are spread through one array with a dummy at each
+# end. CGOUT runs on the upper bus and CSOUT on the lower one.
+set n_cg    $size(rcg_units)
+set n_cs    $size(rcs_units)
+set n_load  [expr {$n_cg + $n_cs}]
+set hw_rl   [expr {$size(rload_w) / 2.0}]
+set y_csout [expr {[dict get $cgc rail_top] + 1.4}]
+set y_cgout [expr {$y_csout + 2.1}]
+set y_load  [expr {$y_cgout + $size(rload_l) / 2.0 + 1.05}]
+set y_vdd   [expr {$y_load + $size(rload_l) / 2.0 + 1.05}]
+
+set order {}
+for {set i 0} {$i < $n_load} {incr i} {lappend order cs}
+for {set i 0} {$i < $n_cg} {incr i} {
+    lset order [expr {int((2 * $i + 1) * $n_load / (2.0 * $n_cg))}] cg
+}
+set order [concat dummy $order dummy]
+
+set i 0
+foreach kind $order {
+    set x [expr {$rl_x0 + $i * $rl_pitch + $hw_rl}]
+    res_unit generic $size(rload_w) $size(rload_l) $x $y_load
+    if {$kind eq "dummy"} {
+        rect m1 [expr {$x - $hw_rl + 0.1}] [expr {$y_cgout - 0.9}] [expr {$x + $hw_rl - 0.1}] [expr {$y_vdd + 0.9}]
+    } elseif {$kind eq "cg"} {
+        cut via1 [expr {$x - $hw_rl + 0.3}] [expr {$y_cgout - 0.4}] [expr {$x + $hw_rl - 0.3}] [expr {$y_cgout + 0.4}]
+    } else {
+        rect m1 [expr {$x - $hw_rl + 0.1}] [expr {$y_csout - 0.5}] [expr {$x + $hw_rl - 0.1}] [expr {$y_cgout + 0.9}]
+        cut via1 [expr {$x - $hw_rl + 0.3}] [expr {$y_csout - 0.3}] [expr {$x + $hw_rl - 0.3}] [expr {$y_csout + 0.3}]
+    }
+    incr i
+}
+set rl_x1 [expr {$rl_x0 + $i * $rl_pitch}]
+
+# VDD across the top ends
+rect m1 [expr {$rl_x0 + 0.1}] [expr {$y_vdd - 0.9}] [expr {$rl_x1 - 0.1}] [expr {$y_vdd + 0.9}]
+label_port VDD m1 [expr {($rl_x0 + $rl_x1) / 2.0}] $y_vdd
+
+# output buses
+set cgout_xs [drop_positions $cgc -1e9 1e9]
+set csout_xs [drop_positions $cas -1e9 1e9]
+set cg_bus_x0 [expr {min([lindex $cgout_xs 0], $rl_x0) - 0.5}]
+set cg_bus_x1 [expr {$rl_x1 + 0.5}]
+set cs_bus_x0 [expr {min([lindex $csout_xs 0], $rl_x0) - 0.5}]
+set cs_bus_x1 [expr {max([lindex $csout_xs end], $rl_x1) + 0.5}]
+hwire m2 $cg_bus_x0 $cg_bus_x1 $y_cgout 1.2
+hwire m2 $cs_bus_x0 $cs_bus_x1 $y_csout 0.8
+bar_drop $cgc b $cgout_xs $y_cgout
+foreach x $cgout_xs {
+    cut via2 [expr {$x - 0.2}] [expr {$y_cgout - 0.4}] [expr {$x + 0.2}] [expr {$y_cgout + 0.4}]
+}
+set x_mid   [expr {($rl_x0 + $rl_x1) / 2.0}]
+set x_cgout [expr {$x_mid - $rl_pitch / 2.0}]
+set x_csout [expr {$x_mid + $rl_pitch / 2.0}]
+set csout_xs [without $csout_xs [concat $cgout_xs [list $x_csout]] 1.2]
+bar_drop $cas b $csout_xs $y_csout
+foreach x $csout_xs {
+    cut via2 [expr {$x - 0.2}] [expr {$y_csout - 0.25}] [expr {$x + 0.2}] [expr {$y_csout + 0.25}]
+}
+
+# Output pins above the array, placed alike about its centre. The CGOUT
+# stub starts on the upper bus, so it ends higher by the bus spacing and
+# both stubs have the same length.
+set out_length [expr {$y_vdd + 2.0 - $y_csout}]
+foreach {name x y} [list CGOUT $x_cgout $y_cgout CSOUT $x_csout $y_csout] {
+    cut via2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+    vwire m3 $x $y [expr {$y + $out_length}] 0.8
+    label_port $name m3 $x [expr {$y + $out_length - 0.4}]
+}
+
+# ---------------------------------------------------------------------------
+# Delay equaliser
+# ---------------------------------------------------------------------------
+# It sits above the CG cascode. On CSOUT, that bus is run out to it under
+# the CGOUT drops, and its tap lies between two of them.
+set ceq_bw [expr {$size(ceq_w) + 1.86}]
+set ceq_bh [expr {$size(ceq_l) + 0.4}]
+if {$size(ceq_output) eq "CGOUT"} {
+    set tx [lindex $cgout_xs 0]
+    set ty $y_cgout
+} else {
+    set tx [expr {[lindex $cgout_xs 0] + 1.2}]
+    set ty $y_csout
+    hwire m2 [expr {$tx - 0.5}] $cs_bus_x0 $y_csout 0.8
+}
+set ceq_x  [expr {$tx - 1.5 + $ceq_bw / 2.0}]
+set ceq_y  [expr {$y_cgout + 2.0 + $ceq_bh / 2.0}]
+set ceq [mim $size(ceq_w) $size(ceq_l) $ceq_x $ceq_y]
+stack $tx $ty 0.32 0.32 m2 m4
+vwire m4 $tx $ty [expr {[lindex $ceq 1 1] + 1.0}] 0.8
+
+# bottom plate to a tap on its left
+set ceq_tap_x [expr {[lindex $ceq 0 0] - 1.5}]
+tap_row [expr {$ceq_tap_x - 1.0}] [expr {$ceq_tap_x + 0.6}] $ceq_y
+hwire m3 $ceq_tap_x [expr {[lindex $ceq 0 0] + 0.5}] $ceq_y 0.6
+stack $ceq_tap_x $ceq_y 0.3 0.3 m1 m3
+
+# ---------------------------------------------------------------------------
+# Guard ring
+# ---------------------------------------------------------------------------
+proc tap_column {x y0 y1} {
+    box values [grid [expr {$x - 0.085}]]um [grid $y0]um [grid [expr {$x + 0.085}]]um [grid $y1]um
+    sky130::subconn_draw
+    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.5}] [expr {$x + 0.085}] [expr {$y1 - 0.5}]
+    rect m1 [expr {$x - 0.21}] [expr {$y0 - 0.1}] [expr {$x + 0.21}] [expr {$y1 + 0.1}]
+}
+
+select top cell
+lassign [box values] bx0 by0 bx1 by1
+set gx0 [expr {$bx0 * $unit_um - $plan(ring_margin)}]
+set gy0 [expr {$by0 * $unit_um - $plan(ring_margin)}]
+set gx1 [expr {$bx1 * $unit_um + $plan(ring_margin)}]
+set gy1 [expr {$by1 * $unit_um + $plan(ring_margin)}]
+tap_row $gx0 $gx1 $gy0
+tap_row $gx0 $gx1 $gy1
+tap_column $gx0 $gy0 $gy1
+tap_column $gx1 $gy0 $gy1
+
+# pins on the right and top edges
+hwire m4 $cgb_x1 [expr {$gx1 - 1.0}] $cgb_y 0.6
+label_port CGBIAS m4 [expr {$gx1 - 1.3}] $cgb_y
+rect m1 [expr {$csbias_x - 0.3}] [expr {$csbias_y - 0.3}] [expr {$gx1 - 1.0}] [expr {$csbias_y + 0.3}]
+label_port CSBIAS m1 [expr {$gx1 - 1.3}] $csbias_y
+set rf_top_x [expr {($cbx0 + $cbx1) / 2.0 - 1.0}]
+vwire m4 $rf_top_x [expr {$cby1 - 1.0}] [expr {$gy1 - 1.0}] 2.0
+label_port RFIN m4 $rf_top_x [expr {$gy1 - 1.3}]
+
+# VSS rows out to the ring, so that every VSS piece is joined in metal
+foreach y [list -1.5 $rail_sw_bottom $rail_sw_top [dict get $cgdec rail_bottom] [dict get $cgdec rail_top]] {
+    tap_row $gx0 $gx1 $y
+}
+foreach {y x1} [list [dict get $sink rail_bottom] [dict get $sink x1] \
+                     [dict get $sink rail_top] [dict get $sink x1] \
+                     [dict get $cg rail_top] $rows_x1 \
+                     [dict get $cgc rail_top] $rows_x1 \
+                     $ceq_y $ceq_tap_x] {
+    tap_row $gx0 $x1 $y
+}
+
+# VSS plate down to the bottom edge, right of the gate filters
+set vss_x0 [expr {max($fixed_x0, $rt_x(3) + 3.0)}]
+rect m4 $vss_x0 [expr {$gy0 - 0.5}] [expr {$gx1 - 0.5}] $vss_y1
+for {set x [expr {$vss_x0 + 1.0}]} {$x < $gx1 - 1.0} {set x [expr {$x + 4.0}]} {
+    stack $x $gy0 0.26 0.26 m1 m4
+    stack $x -1.5 0.26 0.26 m1 m4
+}
+label_port VSS m4 [expr {($vss_x0 + $gx1) / 2.0}] [expr {$gy0 + 1.0}]
+
+# The sink resistor returns its current up the right edge in metal4, because
+# the ring and tap rows are too thin for it.
+set spine_x [expr {$gx1 - 2.0}]
+stack $rs_end_x $rs_end_y 1.2 3.0 m1 m4
+hwire m4 [expr {$rs_end_x - 0.6}] [expr {$spine_x + 1.25}] $rs_end_y 2.0
+vwire m4 $spine_x $vss_y1 [expr {$rs_end_y + 0.5}] 2.5
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+select clear
+# Port order as in the netlist
+set index 1
+foreach name {RFIN CGOUT CSOUT SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS} {
+    port $name index $index
+    incr index
+}
+gds write $out_dir/gumbal_core.gds
+feedback save $out_dir/gumbal_core.feedback
+puts "gumbal_core: [expr {($gx1 - $gx0)}] x [expr {($gy1 - $gy0)}] um"
+quit -noprompt
