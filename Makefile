@@ -57,7 +57,7 @@ CROSSING_BENCHES  := ac noise trim startup headroom
 .PHONY: crossings
 # A missed row stops nothing, so that every crossing is recorded. The target
 # still fails at the end when any run did.
-crossings:
+crossings: extract
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	    for bench in $(CROSSING_BENCHES); do \

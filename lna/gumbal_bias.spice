@@ -174,12 +174,13 @@ XMibd    IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4
 XMibm    SFPGATE IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2
 +        ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* two units in, 10.5 out for 1:32. The half unit makes up for the low drain
-* voltage of XMsfp.
+* two units in, 12.6 out, for 2 mA in each follower with its 1:32 sink.
+* The followers take 0.3 mA more than the plan, because at 2.45 GHz their
+* noise is a third of the CS device's and the power row leaves 2.7 mW.
 XMsfpd   SFPGATE SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2
 +        ad=5.8 as=11.6 pd=40.58 ps=81.16
-XMsfp    SFREF SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=210 l=2 nf=11
-+        ad=29.01 as=34.81 pd=214.9 ps=257.9
+XMsfp    SFREF SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=252 l=2 nf=11
++        ad=39.86 as=39.86 pd=278.4 ps=278.4
 
 * half a sink finger at its length and density
 XMsfr    SFREF SFREF SFREFSRC VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 nf=1

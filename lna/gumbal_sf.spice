@@ -14,7 +14,7 @@
 XCcp    INP GATEP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XRgp    GATEBIAS GATEP VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 
-* gm near 20 mS at 1.7 mA into 200 fF
+* gm near 24 mS at 2 mA into 200 fF
 XMfp    VDD GATEP OUTP VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
 
