@@ -182,12 +182,12 @@ XMsfpd   SFPGATE SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2
 XMsfp    SFREF SFPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=252 l=2 nf=11
 +        ad=39.86 as=39.86 pd=278.4 ps=278.4
 
-* half a sink finger at its length and density
-XMsfr    SFREF SFREF SFREFSRC VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 nf=1
-+        ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 1:32 of the follower sink at its length and density
+XMsfr    SFREF SFREF SFREFSRC VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.25 nf=1
++        ad=1.087 as=1.087 pd=8.08 ps=8.08
 
-* 5.76 kohm, 32 x 180 ohm
-XRsfr    SFREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=229.86 r=60.8
+* 4.8 kohm, 32 x 150 ohm
+XRsfr    SFREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=191.2 r=60.8
 
 * ---------------------------------------------------------------------------
 * Disable clamps

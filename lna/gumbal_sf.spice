@@ -18,11 +18,12 @@ XRgp    GATEBIAS GATEP VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 XMfp    VDD GATEP OUTP VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
 
-* 180 ohm degeneration keeps the sink noise well below the follower's, and
-* the gate stays near 1.25 V at ss_cold
-XMsp    OUTP SINKBIAS SINKP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
-+       ad=11.6 as=13.05 pd=84.64 ps=95.22
-XRsp    SINKP VSS sky130_fd_pr__res_generic_po w=4 l=12.44 r=27.64
+* 150 ohm degeneration keeps the sink noise well below the follower's. At
+* 2 mA the sink is 120 um wide, so that it keeps 100 mV above Vdsat at
+* 85 C with high R.
+XMsp    OUTP SINKBIAS SINKP VSS sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24
++       ad=17.4 as=18.85 pd=127 ps=137.5
+XRsp    SINKP VSS sky130_fd_pr__res_generic_po w=4 l=10.02 r=27.64
 
 * ---------------------------------------------------------------------------
 * OUTN follower
@@ -31,9 +32,9 @@ XCcn    INN GATEN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XRgn    GATEBIAS GATEN VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 XMfn    VDD GATEN OUTN VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMsn    OUTN SINKBIAS SINKN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
-+       ad=11.6 as=13.05 pd=84.64 ps=95.22
-XRsn    SINKN VSS sky130_fd_pr__res_generic_po w=4 l=12.44 r=27.64
+XMsn    OUTN SINKBIAS SINKN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24
++       ad=17.4 as=18.85 pd=127 ps=137.5
+XRsn    SINKN VSS sky130_fd_pr__res_generic_po w=4 l=10.02 r=27.64
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
