@@ -105,22 +105,42 @@ With the cascode and a 320 ohm R_cg, the CG path lagged the CS path by 27 degree
 4.5 Balance spread over the corners
 -----------------------------------
 
-The constant-gm bias holds the CG gm near 1/R, so the CG gm rises about 14 percent at low R. The CS runs in strong inversion near velocity saturation and its degenerated gm hardly follows, so the untrimmed imbalance moved from -0.7 dB at ss_cold to +2.2 dB at ff_hot_rclow, more than the trim could reach. Four changes brought the code 8 imbalance to between -0.28 and +1.10 dB at the lock corners: R_cg lowered from 300 to 240 ohm, n lowered from 2.5 to 2.14 (seven and fifteen 1.68 kohm units), the degeneration unit lowered from 39 to 26 ohm, and the trim switches doubled, so that their on-resistance stays near a quarter of each branch at 85 C and the trim keeps its reach.
+The constant-gm bias holds the CG gm near 1/R, so the CG gm rises about 14 percent at low R. The CS runs in strong inversion near velocity saturation and its degenerated gm hardly follows, so the untrimmed imbalance moved from -0.7 dB at ss_cold to +2.2 dB at ff_hot_rclow, more than the trim could reach. Four changes brought the code 8 imbalance to within 0.92 dB at the lock corners on the extracted core: R_cg lowered from 300 to 240 ohm, n lowered from 2.5 to 2.14 (seven and fifteen 1.68 kohm units), the degeneration unit lowered from 39 ohm to 34 ohm with its contact heads (section 4.9), and the trim switches doubled, so that their on-resistance stays near a quarter of each branch at 85 C and the trim keeps its reach.
 
 4.6 CS headroom with a larger R_cs
 ----------------------------------
 
-R_cs of 120 ohm left the CS cascode 70 mV above Vdsat at ss_hot_rclow. At 112 ohm it keeps 190 mV there, after the bias change of 4.7. A longer CS cascode (L = 0.25 um) was tried for output resistance and raised the cascode's Vgs, which lost more at ss_hot_rclow than it gained at ff_hot_rclow, so it was not kept.
+R_cs of 120 ohm left the CS cascode 70 mV above Vdsat at ss_hot_rclow with the first bias core. At 112 ohm, after the bias change of 4.7, it keeps 190 mV there. A longer CS cascode (L = 0.25 um) was tried for output resistance and raised the cascode's Vgs, which lost more at ss_hot_rclow than it gained at ff_hot_rclow, so it was not kept.
 
 4.7 Bias current against supply and process
 -------------------------------------------
 
 The constant-gm core of the first cut ran its nfets in strong inversion and its mirror pfets at L = 0.5 um. RFIN then moved 93 mV at tt from 1.62 to 1.98 V, because every pfet copy and the core's own mirror changed their ratios through channel-length modulation, and the CG, which runs near weak inversion, lost gm at the ff corners, where the core's strong-inversion current falls with mobility (Rin 67 ohm at ff_hot_rchigh). The core nfets now run near weak inversion at L = 8 um (drain-induced threshold shift would otherwise move the 55 mV across Rcore), every mirror pfet is L = 2 um, and the start-up sense device is ten times wider, because with NBIAS near the threshold the old one left the kick on (KICK at 0.66 V). RFIN now moves 44 mV at tt over the supply range. The CG current was then raised 9 percent, with the sink and CG copies narrowed to 4.6 um, which took S11 at ff_hot_rchigh from -8.08 to -8.40 dB and left the CG 106 mV above Vdsat at ss_hot_rclow.
 
+4.8 Sink capacitance at RFIN
+----------------------------
+
+The 200 um, 0.25 um sink put about 100 fF of drain junction and overlap on RFIN. A 100 um sink at L = 0.15 um has the same W/L, so the same Vdsat, from half the capacitance, and its 155 ohm source resistor keeps its output resistance near 3 kohm. S11 at ff_hot_rchigh rose from -8.40 to -8.74 dB on the schematic, and NF at 2.45 GHz fell by 0.15 dB at tt.
+
+4.9 Poly resistor contact heads
+-------------------------------
+
+The kit's res_generic_po model holds the body alone, and Magic's capacitance extraction keeps the drawn body, so neither view saw the 152 ohm poly contacts at each end. Magic's resistance extraction of the drawn core showed 9 ohm at each end of a 6 um degeneration unit, 38 ohm at each end of a 1.5 um load unit and, with the sink resistor first drawn as four parts in series, 110 ohm of heads on a 155 ohm resistor. With the heads added to the schematic, the code 8 degeneration rose by 70 percent and the imbalance at ff_hot_rclow came to 1.03 dB at code 15. Every res_generic_po now carries its two heads in the model's r parameter, 152 ohm a contact and floor(w/0.34) contacts an end, with l cut to keep each total. The degeneration unit is 16 ohm of body and 18 ohm of heads, the sink resistor is drawn as one part, and layout/extracted.tcl adds the same heads to the extracted netlist. A whole-LNA run on Magic's resistance extraction was tried instead and did not finish the trim search within 600 s.
+
+4.10 Extracted fingers
+----------------------
+
+Magic writes each transistor finger as its own instance, 490 in the core, and the transient bench then took over 13 CPU minutes a corner without finishing. layout/extracted.tcl merges the fingers of each device into one instance with nf fingers and the summed junction areas, and keeps every wiring capacitance, so that the whole extracted run takes about 4 minutes.
+
+4.11 Followers at 2 mA
+----------------------
+
+With the core extracted, NF at 2.45 GHz at tt came to 5.00 dB against the 5.0 dB limit. The followers add a third as much as the CS device at 2.45 GHz, so their current was raised from 1.7 to 2.0 mA each (gm from 20 to 24 mS), above the plan's 1.7 mA. NF at 2.45 GHz at tt fell to 4.95 dB and the power at tt rose to 22.4 mW, against 24 mW.
+
 5. Revision 2 noise figure attempts
 ===================================
 
-The noise rows were run at every lock corner on the schematic after each change. The table gives NF at 0.9 and 2.45 GHz from the noise bench at code 8.
+The noise rows were run at every lock corner after each change, attempts 1 to 3 on the schematic with estimated wire loads and attempt 4 with the core extracted (``signoff run signoff/gumbal.toml``). The table gives NF at 0.9 and 2.45 GHz from the noise bench at code 8.
 
 .. list-table::
    :header-rows: 1
@@ -146,13 +166,13 @@ The noise rows were run at every lock corner on the schematic after each change.
      - 5.14 / 5.88 dB
      - 5.28 / 6.00 dB
      - 5.00 / 6.00 dB
-   * - 4. Kept: weak-inversion bias core, L = 2 um mirrors, CG current up 9 percent, n = 2.14, 26 ohm units
-     - 4.40 / 4.98 dB
-     - 5.19 / 5.91 dB
-     - 5.31 / 6.03 dB
-     - 4.92 / 5.88 dB
+   * - 4. Kept, extracted: weak-inversion bias core, L = 2 um mirrors, CG current up 9 percent, sink 100 um at L = 0.15 um, n = 2.14, 34 ohm units with heads, followers at 2 mA
+     - 4.37 / 4.95 dB
+     - 5.12 / 5.87 dB
+     - 5.31 / 6.07 dB
+     - 4.96 / 5.95 dB
 
-Attempt 1 had the lowest noise, with a 27 degree phase error, the CG sink 47 mV short of saturation, the CG replica pfet 0 mV above Vdsat at ss_hot_rclow, and code 8 unbalanced by 2.2 dB. Attempts 2 to 4 traded noise for headroom, phase, balance and match, and attempt 4 meets every other binding row at every lock corner on the schematic. The budget at tt and 0.9 GHz, recomputed from the noise bench's device contributions of attempt 4, is the following.
+Attempt 1 had the lowest noise, with a 27 degree phase error, the CG sink 47 mV short of saturation, the CG replica pfet 0 mV above Vdsat at ss_hot_rclow, and code 8 unbalanced by 2.2 dB. Attempts 2 to 4 traded noise for headroom, phase, balance and match, and attempt 4 meets every other binding row at every lock corner with the core extracted. The budget at tt and 0.9 GHz, recomputed from the noise bench's device contributions of attempt 4 on the schematic, is the following.
 
 .. list-table::
    :header-rows: 1
@@ -163,32 +183,32 @@ Attempt 1 had the lowest noise, with a 27 degree phase error, the CG sink 47 mV 
      - Attempt 4 (F - 1)
    * - CS device
      - 0.45
-     - 0.78
+     - 0.76
    * - Loads R_cg and R_cs
      - 0.20
-     - 0.28
+     - 0.30
    * - CG sink and its resistor
      - 0.18
-     - 0.31
+     - 0.29
    * - Followers and their sinks
      - 0.19
-     - 0.22
+     - 0.21
    * - Degeneration and switches
      - 0.06
-     - 0.09
+     - 0.11
    * - CG residual and cascodes
      - 0.08
      - 0.05
    * - Total
      - 1.16
-     - 1.75
+     - 1.72
 
-The term that blocks the rows is the CS device. Its F - 1 is near gamma/(gm Rs) with gamma near 1.45 plus flicker, at 74 mS, and gm cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.40 dB today) and more current breaks the CS headroom at ss_hot_rclow. The sink and its resistor are the second term, because the stack at ss_hot_rclow leaves 155 ohm for R_sink. At 85 C device noise rises by about 1.2 while the source stays at 290 K, which takes NF to 4.9 to 5.3 dB at 0.9 GHz at the hot lock corners. Both noise rows stay pending with these figures. Closing them needs a change of architecture or of the power and input-capacitance budgets, for example a CS in moderate inversion behind a lower-capacitance input, which is outside the widths and currents tried here.
+The term that blocks the rows is the CS device. Its F - 1 is near twice gamma/(gm Rs), with gamma near 1.45 plus flicker, at 74 mS, and gm cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.41 dB extracted) and more current breaks the CS headroom at ss_hot_rclow. The sink and its resistor are the second term, because the stack at ss_hot_rclow leaves 155 ohm for R_sink. At 85 C device noise rises by about 1.2 while the source stays at 290 K, which takes NF to 5.0 to 5.3 dB at 0.9 GHz and 5.9 to 6.1 dB at 2.45 GHz at the hot lock corners. Both noise rows stay pending with these figures. Closing them needs a change of architecture or of the power and input-capacitance budgets, for example a CS in moderate inversion behind a lower-capacitance input, which is outside the widths and currents tried here.
 
 6. Trim range
 =============
 
-The trim search chose the codes below in the schematic sign-off run (``signoff run signoff/gumbal.toml``) at the five lock corners and the 30 mismatch samples at tt, and in ``make crossings`` at the six crossings. ``make trim-codes`` prints the same table from those runs.
+The trim search chose the codes below in ``signoff run signoff/gumbal.toml`` with the core extracted, at the five lock corners and the 30 mismatch samples at tt, and in ``make crossings`` at the six crossings, also with the core extracted. ``make trim-codes`` prints the same table from those runs.
 
 .. list-table::
    :header-rows: 1
@@ -200,23 +220,23 @@ The trim search chose the codes below in the schematic sign-off run (``signoff r
      - Largest imbalance at the chosen code
    * - Lock corners
      - 6 to 15
-     - 1.10 dB (ff_hot_rclow)
-     - 0.74 dB (ff_hot_rclow)
+     - 0.92 dB (ff_hot_rclow)
+     - 0.43 dB (ff_hot_rclow)
    * - 30 mismatch samples at tt
-     - 3 to 9
-     - 0.64 dB (sample 12)
-     - 0.06 dB (sample 19)
+     - 3 to 11
+     - 0.93 dB (sample 3)
+     - 0.09 dB (sample 4)
    * - Six crossings
-     - 4 to 15
-     - 0.80 dB (ff, 1.98 V, -20 C, low R and C)
-     - 0.36 dB (ff, 1.98 V, -20 C, low R and C)
+     - 5 to 15
+     - 1.21 dB (ff, 1.98 V, -20 C, low R and C)
+     - 0.62 dB (ff, 1.98 V, -20 C, low R and C)
 
-The lowest code chosen is 3, so three codes stay spare below. Three lock corners (ss_hot_rclow, ff_hot_rclow, ff_hot_rchigh) and one crossing (ff, 1.98 V, -20 C, low R and C) choose code 15, the end of the range, so no code stays spare above, which the range needs. The imbalance row is still met there, with 0.74 dB at worst. The binary conductance trim has its large steps at the low codes, and with the largest step at 0.28 dB (code 0 to 1 at tt) its reach above code 8 is 0.52 dB at tt and 0.37 dB at ff_hot_rclow, while that corner needs 1.10 dB. Placing code 8 higher would push the mismatch samples below code 0, so the range is listed in signoff/pending until the corner spread of the balance point is reduced.
+The lowest code chosen is 3, so three codes stay spare below. Three lock corners (ss_hot_rclow, ff_hot_rclow, ff_hot_rchigh) and two crossings (ff, 1.98 V, -20 C, with low and with high R and C) choose code 15, the end of the range, so no code stays spare above, which the range needs. The imbalance row is still met there, with 0.62 dB at worst. At tt the balance point is code 6, and codes 15 and 0 give +0.88 dB and -1.55 dB of CS-path gain about it. The binary conductance trim has its large steps at the low codes, and the step from code 0 to 1 is 0.37 dB, over the 0.35 dB bound. Its reach above code 8 is 0.66 dB at tt and 0.50 dB at ff_hot_rclow, while that corner needs 0.92 dB. Placing code 8 higher would push the mismatch samples below code 0, so the range is listed in signoff/pending until the corner spread of the balance point is reduced.
 
 7. Crossings
 ============
 
-The ac, noise, trim, startup and headroom benches were run once on the schematic at the six crossings, by ``make crossings`` (scripts/crossings.toml, which signoff runs with ngbehavior=hsa in its .spiceinit). The table gives the figures. NF is at code 8, imbalance and phase error at the chosen code, and the margins are the smallest device margin and that of the CG gate replica pfet.
+The ac, noise, trim, startup and headroom benches were run once at the six crossings with the core extracted, by ``make crossings`` (scripts/crossings.toml, which signoff runs with ngbehavior=hsa in its .spiceinit). The table gives the figures. NF is at code 8, imbalance and phase error at the chosen code, and the margins are the smallest device margin and that of the CG gate replica pfet.
 
 .. list-table::
    :header-rows: 1
@@ -232,58 +252,58 @@ The ac, noise, trim, startup and headroom benches were run once on the schematic
      - Start-up (us)
      - Margins (mV)
    * - ss, 1.62 V, 85 C, high R and C
-     - 16.28
-     - -9.10
-     - 4.79
+     - 15.38
+     - -9.22
+     - 4.77
      - 5.76
-     - 10, 0.04 dB
-     - 2.2
-     - 2.31
-     - 148, 225
+     - 9, 0.04 dB
+     - 0.2
+     - 2.39
+     - 137, 221
    * - ff, 1.98 V, -20 C, low R and C
-     - 16.97
-     - -9.73
-     - 4.07
-     - 4.26
-     - 15, 0.36 dB
-     - 1.8
-     - 2.12
-     - 170, 738
+     - 16.35
+     - -9.89
+     - 4.06
+     - 4.23
+     - 15, 0.62 dB
+     - 2.8
+     - 2.14
+     - 171, 739
    * - ff, 1.98 V, -20 C, high R and C
-     - 17.07
-     - -9.76
-     - 3.64
-     - 3.99
-     - 11, 0.04 dB
-     - 0.7
-     - 2.93
-     - 172, 777
+     - 16.42
+     - -9.98
+     - 3.67
+     - 3.98
+     - 15, 0.05 dB
+     - 1.2
+     - 2.94
+     - 175, 774
    * - ss, 1.62 V, -20 C, low R and C
-     - 16.39
-     - -9.60
-     - 4.24
-     - 4.72
-     - 9, 0.03 dB
-     - 0.6
-     - 1.69
-     - 119, 321
+     - 15.62
+     - -9.87
+     - 4.20
+     - 4.70
+     - 11, 0.01 dB
+     - 2.1
+     - 1.73
+     - 101, 321
    * - tt, 1.62 V, 85 C
-     - 16.25
-     - -9.39
-     - 4.92
+     - 15.34
+     - -9.50
+     - 4.89
      - 5.69
-     - 9, 0.01 dB
-     - 1.5
-     - 2.02
-     - 153, 232
+     - 8, 0.05 dB
+     - 0.2
+     - 2.09
+     - 146, 230
    * - tt, 1.98 V, -20 C
-     - 16.97
-     - -9.65
-     - 3.91
-     - 4.33
-     - 4, 0.06 dB
-     - 1.1
-     - 2.56
-     - 156, 702
+     - 16.16
+     - -9.82
+     - 3.90
+     - 4.31
+     - 5, 0.06 dB
+     - 0.6
+     - 2.58
+     - 152, 701
 
-The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.79 and 5.76 dB) and at tt, 1.62 V, 85 C (4.92 and 5.69 dB), for the reasons of section 5. ff, 1.98 V, -20 C, low R and C chooses code 15 (section 6). Every other row is met at every crossing.
+The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.77 and 5.76 dB) and at tt, 1.62 V, 85 C (4.89 and 5.69 dB), for the reasons of section 5. Both ff, 1.98 V, -20 C crossings choose code 15 (section 6). The smallest device margin is 101 mV (ss, 1.62 V, -20 C, low R and C), against the 100 mV bound. Every other row is met at every crossing.

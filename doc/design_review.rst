@@ -5,7 +5,7 @@ Gumbal Design Review Table
 1. Findings
 ===========
 
-The plan was reviewed before design work by working concrete cases through it. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. Figures come from the schematic sign-off run (``signoff run signoff/gumbal.toml``) unless stated otherwise.
+The plan was reviewed before design work by working concrete cases through it. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. Figures come from the sign-off run ``signoff run signoff/gumbal.toml`` with the core extracted and the bias and followers as schematic, unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,27 +20,27 @@ The plan was reviewed before design work by working concrete cases through it. T
      - RFIN sits at a DC level inside the IP. A source with a DC path to ground draws about 11 mA and pushes the CG device and its sink into triode.
      - medium
      - RFIN is AC-coupled. The pin table says so, and every testbench places 1 nF between the 50 ohm source and the pad (benches/fixture.spice).
-     - Every bench. The RFIN level (0.87 V at tt) is in the README pin table. A per-corner operating-point table waits for the datasheet.
+     - Every bench. The RFIN level (0.45 V at tt, 0.36 to 0.50 V over the lock corners, from the headroom bench) is in the README pin table. A per-corner operating-point table waits for the datasheet.
    * - R2
      - The centre code sat off the balance point because the DC-block divider, the CS body effect and the followers were left out, so a mismatch sample could break the 1.0 dB row.
      - high
-     - The CS DC block is 5 pF, 20 times the CS input. Rcs (85 ohm) was set on the simulated balance, so code 8 lies within one step of it.
-     - Trim bench: untrimmed imbalance at code 8 is 0.24 dB at tt, and imbalance_mc is 0.06 dB at worst over 30 samples.
+     - The CS DC block is 5 pF, 20 times the CS input. R_cs (112 ohm) was set on the simulated balance, with code 8 placed two codes above the balance point at tt so that the hot corners stay within reach (doc/design_notes.rst, section 6).
+     - Trim bench: untrimmed imbalance at code 8 is 0.26 dB at tt, and imbalance_mc is 0.09 dB at worst over 30 samples.
    * - R3
      - With binary conductance branches the trim could not reach both +0.6 dB and -1.5 dB with steps of 0.35 dB or less, and a fixed CS replica let the current move with the code.
      - high
-     - Six fixed units and branches of 1, 2, 4 and 8 units of 26 ohm. The CS gate replica carries the code 8 network.
-     - Trim bench code table at tt: the balance point is code 6, codes 15 and 0 give +0.76 dB and -1.18 dB of CS-path gain about it, and the largest step is 0.28 dB (code 0 to 1). The -1.18 dB falls short of -1.5 dB, because the range was moved up for the hot corners (doc/design_notes.rst, section 6). A plot waits for the datasheet.
+     - Six fixed units and branches of 1, 2, 4 and 8 units of 34 ohm, contact heads included. The CS gate replica carries the code 8 network.
+     - Trim bench code table at tt: the balance point is code 6, and codes 15 and 0 give +0.88 dB and -1.55 dB of CS-path gain about it. The largest step is 0.37 dB (code 0 to 1), over the 0.35 dB bound, and is listed in signoff/pending (trim_range). A plot waits for the datasheet.
    * - R4
      - The noise budget left out the followers, which give about 0.3 gamma in F - 1.
      - high
-     - Degenerated follower sinks, 1.7 mA a follower, and 1 pF coupling capacitors. The followers add 0.22 to F - 1 at tt.
+     - Degenerated follower sinks, 2.0 mA a follower (doc/design_notes.rst, 4.11), and 1 pF coupling capacitors. The followers add 0.21 to F - 1 at tt.
      - Noise bench at every corner. Both noise rows are missed at the three hot lock corners and are pending (doc/design_notes.rst, section 5).
    * - R5
      - The cascode source pole and the CS Cgd feedforward add 7 to 10 degrees that the plan did not budget.
      - high
      - The total path delays are matched. Since revision 2 the cascoded CG path is the slower one, so a 200 fF equaliser sits on the CS drain (doc/design_notes.rst, 4.4).
-     - phase_error: 1.23 deg at tt and 1.98 deg at worst (ff_hot_rchigh); phase_error_mc: 1.73 deg at worst.
+     - phase_error: 0.45 deg at tt and 1.40 deg at worst (ff_hot_rclow); phase_error_mc: 1.33 deg at worst.
    * - R6
      - Headroom was budgeted at a benign corner, and the CG gate replica needed a saturated pfet above 1.4 V at 1.62 V.
      - high
@@ -50,12 +50,12 @@ The plan was reviewed before design work by working concrete cases through it. T
      - DC-coupled followers left their sinks with under 0.3 V at ss_cold.
      - high
      - The followers are AC-coupled, with their gates at VDD through 20 kohm.
-     - The function row at every corner (14.61 dB at worst, ff_hot_rchigh).
+     - The function row at every corner (13.65 dB at worst, ff_hot_rchigh).
    * - R8
      - The input capacitance came to 0.85 to 1.1 pF, not 0.7 pF.
      - high
-     - A budget of 0.9 pF with Rin near 45 ohm. The CS is 320 um and the CG 90 um wide, which gives 0.85 pF including the pad at tt.
-     - The s11 row at every corner (-8.40 dB at worst, ff_hot_rchigh), on the schematic.
+     - A budget of 0.9 pF. The CS is 320 um, the CG 200 um, its cascode 120 um and the sink 100 um at L = 0.15 um (doc/design_notes.rst, 4.8).
+     - The s11 row at every corner with the core extracted (-8.41 dB at worst, ff_hot_rchigh).
    * - R9
      - A failed analysis inside the trim loop leaves the previous plot in place while ngspice exits 0.
      - medium
@@ -64,8 +64,8 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R10
      - Bias filters of 0.3 MHz made start-up take 5 to 5.5 us.
      - low
-     - Every bias line has its filter corner between 0.88 and 1.04 MHz at ss_cold, from an AC run of each line with its loads (outside CI).
-     - The startup row: 2.67 us at worst (ss_cold).
+     - Every bias line of the first cut has its filter corner between 0.88 and 1.04 MHz at ss_cold, from an AC run of each line with its loads (outside CI). The two filters that revision 2 added, 32 kohm into the 5 pF CG gate decoupling and 120 kohm into the 1.3 pF cascode gate decoupling, give 0.92 and 0.90 MHz at ss_cold in the same kind of AC run, on the schematic.
+     - The startup row: 2.56 us at worst (tt).
    * - S1
      - The start-up row timed each run to 1 percent of its own final current. A start-up that works only from an EN edge would leave a supply ramp with EN tied high dead, yet settle on its own leakage at once, and the row would pass.
      - high
@@ -75,18 +75,18 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R11
      - With the CG gate at VDD, the CG at ff, 1.62 V, 85 C kept 0.22 V above Vdsat, Rin rose to 69 ohm, S11 fell to -7.0 to -7.8 dB and NF rose to 5.2 and 5.6 dB.
      - high
-     - Revision 2: RFIN held at 0.35 to 0.50 V by the CG gate replica, the CG cascoded with its gate at VDD, R_cg 240 ohm (the CS headroom at ss_hot_rclow bounds the CG path gain, doc/design_notes.rst 4.5 and 4.6).
-     - s11 met at every lock corner on the schematic (-8.40 dB at worst, ff_hot_rchigh) and rin_0g4_ohm printed by the ac bench (43 to 62 ohm). The noise rows stay missed at the three hot lock corners (5.31 and 6.03 dB at worst) and pending after four recorded attempts (doc/design_notes.rst, section 5).
+     - Revision 2: RFIN held at 0.36 to 0.50 V by the CG gate replica, the CG cascoded with its gate at VDD, R_cg 240 ohm (the CS headroom at ss_hot_rclow bounds the CG path gain, doc/design_notes.rst 4.5 and 4.6).
+     - s11 met at every lock corner with the core extracted (-8.41 dB at worst, ff_hot_rchigh), and rin_0g4_ohm printed by the ac bench (45 to 63 ohm). The noise rows stay missed at the three hot lock corners (5.33 and 6.10 dB at worst) and pending after four recorded attempts (doc/design_notes.rst, section 5).
    * - R12
      - The trim range ran out at one crossing (code 15 with 0.24 dB left) and mismatch spread the balance point by 0.59 dB.
      - high
-     - The code 8 imbalance was pulled to between -0.28 and +1.10 dB over the lock corners (doc/design_notes.rst, 4.5), with 26 ohm degeneration units and doubled switches.
-     - The code table of doc/design_notes.rst, section 6 (``make trim-codes``): codes 3 to 15 over the lock corners, the 30 samples and the crossings. The imbalance row is met everywhere, but code 15 is chosen at three lock corners and one crossing, so no code is spare above. Listed in signoff/pending.
+     - The code 8 imbalance was pulled to within 0.92 dB over the lock corners (doc/design_notes.rst, 4.5), with 34 ohm degeneration units and doubled switches.
+     - The code table of doc/design_notes.rst, section 6 (``make trim-codes``). The imbalance row is met everywhere, but code 15 is chosen at three lock corners, so no code is spare above. Listed in signoff/pending (trim_range).
    * - R13
      - The CG sink kept 43 mV above Vdsat at ss_hot_rclow and its replica pfet 85 mV.
      - medium
-     - The replica places RFIN from the sink's drop plus its saturation voltage and margin, R_sink is 155 ohm and the sink 200 um wide.
-     - benches/headroom.sp and the rows headroom (at least 100 mV) and headroom_cg_pfet (at least 150 mV) at every lock corner: 106 mV (CG at ss_hot_rclow; the sink keeps 121 mV at ss_cold) and 175 mV (ss_hot_rclow). The six crossings give 119 mV and 225 mV at worst.
+     - The replica places RFIN from the sink's drop plus its saturation voltage and margin, and R_sink is 155 ohm.
+     - benches/headroom.sp and the rows headroom (at least 100 mV) and headroom_cg_pfet (at least 150 mV) at every lock corner: 106 mV (sink at ss_cold) and 175 mV (ss_hot_rclow). The crossings are in doc/design_notes.rst, section 7.
    * - R14
      - CI did not run the corners where R11 fails.
      - high
@@ -96,24 +96,24 @@ The plan was reviewed before design work by working concrete cases through it. T
      - A larger R_cg raises Rin through the CG output resistance, to about 66 ohm at R_cg = 400 ohm.
      - high
      - The CG is cascoded (gm ro of the pair above 100), so Rin follows 1/(gm + gmb) and the remaining spread comes from the constant-gm current against R.
-     - rin_0g4_ohm from the ac bench at every lock corner (48 ohm at tt, 43 ohm at ss_hot_rclow, 62 ohm at ff_hot_rchigh) and the s11 row.
+     - rin_0g4_ohm from the ac bench at every lock corner (49 ohm at tt, 45 ohm at ss_hot_rclow, 63 ohm at ff_hot_rchigh) and the s11 row.
    * - R16
      - With 2 pF of decoupling the CG gate follows about 20 percent of the input.
      - high
      - 5 pF of MOS decoupling on the CG gate, 1.3 pF on the cascode gate, with 32 kohm and 120 kohm filters for corners near 1 MHz.
-     - cg_gate_ratio from the ac bench at 2.45 GHz: 4.1 to 4.3 percent at the lock corners and 4.0 to 4.3 percent at the crossings.
+     - cg_gate_ratio from the ac bench at 2.45 GHz: 4.3 to 4.5 percent at the lock corners.
    * - R17
      - A pfet source in series with a self-biased sink copy sets one current twice, and RFIN moves by about 0.3 V with VDD.
      - high
      - The CG gate replica branch has one current-setting element, its pfet. A one-finger CG copy stands on a resistor of 43.5 (R_sink + 213 ohm), so RFIN follows the bias current and not the ratio of two output resistances. Every mirror pfet is L = 2 um and the constant-gm nfets L = 8 um (doc/design_notes.rst, 4.7). No amplifier is in any bias loop, so no loop-gain bench is needed.
-     - rfin_v from the headroom bench with ``--at vdd=1.62,1.98``: 0.422 and 0.466 V at tt, 0.355 and 0.393 V at ss_cold, 0.499 and 0.558 V at ff_hot_rclow. The remaining 39 to 59 mV come from the CG's own drain-induced threshold shift (its drain follows VDD through the cascode) and the 4 percent that the bias current still moves. The margins hold at both ends (106 mV at worst). Listed in signoff/pending (bias_supply) until RFIN is shown within a stated bound.
+     - rfin_v from the headroom bench with ``--at vdd=1.62,1.98``: 0.425 and 0.469 V at tt, 0.357 and 0.395 V at ss_cold, 0.504 and 0.561 V at ff_hot_rclow. The supply current at tt moves 4.6 percent over the same range (12.15 to 12.71 mA, power bench). The rest of the 38 to 58 mV is taken to be the CG's drain-induced threshold shift, because its drain follows VDD through the cascode, but that split was not simulated apart. The margins hold at both ends (106 mV at worst). Listed in signoff/pending (bias_supply).
    * - R18
      - A 280 ohm sink resistor needs RFIN at 0.63 to 0.67 V at ss_hot_rclow, and R_cg of 450 ohm needs 1.63 V of stack.
      - high
      - R_sink 155 ohm and RFIN near 0.50 V at ss_hot_rclow. With the cascode gate at VDD the stack is Vgs(cascode) + Vds(CG) + Vds(sink) + I R_sink (doc/design_notes.rst, 4.1).
-     - The headroom row at ss_hot_rclow (CG 106 mV, sink 148 mV, CG cascode 443 mV) and at ss_cold (sink 121 mV).
+     - The headroom row at ss_hot_rclow (108 mV, CG) and at ss_cold (106 mV, sink).
 
 2. Not covered yet
 ==================
 
-The extracted checks of R8 and of the mismatch rows wait for the drawn core. The operating-point tables of R1 and R6 and the trim plot of R3 wait for the datasheet.
+The operating-point tables of R1 and R6 and the trim plot of R3 wait for the datasheet.

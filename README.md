@@ -49,7 +49,30 @@ A source with a DC path to ground would steal the CG current, so every testbench
 
 ## 3. Results
 
-RESULTS_TABLE
+The following figures come from `signoff run signoff/gumbal.toml` with gumbal_core extracted (Magic capacitance extraction, fingers merged and resistor contact heads added by `make extract`) and gumbal_bias and gumbal_sf as schematics. Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses at each corner, and the mismatch figures are the worst of 30 fixed-seed samples at tt. The last two rows are the project's own headroom rows.
+
+| Row | Limit | tt | ss_cold | ss_hot_rclow | ff_hot_rclow | ff_hot_rchigh | Status |
+|---|---|---|---|---|---|---|---|
+| Gain, lowest 0.4 to 2.5 GHz (dB) | at least 10 | 15.72 | 15.51 | 15.53 | 13.67 | 13.58 | met |
+| NF at 0.9 GHz (dB) | at most 4.5 | 4.38 | 3.83 | 5.14 | 5.33 | 4.97 | missed at the hot corners |
+| NF at 2.45 GHz (dB) | at most 5.0 | 4.97 | 4.53 | 5.90 | 6.10 | 5.97 | missed at the hot corners |
+| S11, highest 0.4 to 2.5 GHz (dB) | at most -8 | -9.67 | -9.30 | -9.81 | -9.19 | -8.41 | met |
+| Imbalance after trim (dB) | at most 1.0 | 0.04 | 0.07 | 0.14 | 0.43 | 0.05 | met |
+| Imbalance at code 8 (dB) | printed | 0.26 | 0.21 | 0.59 | 0.92 | 0.61 | |
+| Chosen code | | 6 | 7 | 15 | 15 | 15 | |
+| Phase error at chosen code (deg) | at most 10 | 0.45 | 0.58 | 0.57 | 1.40 | 0.19 | met |
+| Imbalance, 30 samples, worst (dB) | at most 1.0 | 0.09 | | | | | met |
+| Phase error, 30 samples, worst (deg) | at most 10 | 1.33 | | | | | met |
+| Supply power (mW) | at most 24 | 22.40 |  |  |  |  | met |
+| Transient gain from enable (dB) | at least 10 | 15.79 | 15.58 | 15.60 | 13.73 | 13.65 | met |
+| Lowest real part of port impedances (ohm) | at least 0 | 2.46 | 2.31 | 2.64 | 2.54 | 2.28 | met |
+| Start-up time (us) | at most 5 | 2.56 | 2.18 | 1.92 | 1.80 | 2.29 | met |
+| Smallest Vds - Vdsat (mV) | at least 100 | 151 | 106 | 108 | 153 | 164 | met |
+| CG gate replica pfet Vds - Vdsat (mV) | at least 150 | 475 | 358 | 175 | 247 | 294 | met |
+
+The noise rows miss their limits at the three hot corners, and signoff/pending lists both with these figures, the four recorded attempts and the blocking term (doc/design_notes.rst, section 5). The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, and a core gain of 15.0 to 17.2 dB at 2.45 GHz on ideal bias lines (benches/core.sp). The behavioural model is not built yet, so the model row is pending as well. `make check` prints the whole pending list. The drawn core is shown below (doc/gumbal_core_layout.png, 157.6 x 136.1 um).
+
+![gumbal_core layout](doc/gumbal_core_layout.png)
 
 ## 4. Set-up
 
