@@ -38,8 +38,8 @@ XPcgc   cgc_d cgc_g cgc_s 0 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
 Esink_d sink_d 0 rfin               0 1
 Esink_g sink_g 0 xdut.sinkbias      0 1
 Esink_s sink_s 0 xdut.xcore.sinksrc 0 1
-XPsink  sink_d sink_g sink_s 0 sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40
-+       ad=29 as=30.45 pd=211.6 ps=222.2
+XPsink  sink_d sink_g sink_s 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
++       ad=14.5 as=15.95 pd=105.8 ps=116.4
 
 Ecs_d   cs_d   0 xdut.xcore.cassrc  0 1
 Ecs_g   cs_g   0 xdut.xcore.csgate  0 1

@@ -115,7 +115,7 @@ R_cs of 120 ohm left the CS cascode 70 mV above Vdsat at ss_hot_rclow with the f
 4.7 Bias current against supply and process
 -------------------------------------------
 
-The constant-gm core of the first cut ran its nfets in strong inversion and its mirror pfets at L = 0.5 um. RFIN then moved 93 mV at tt from 1.62 to 1.98 V, because every pfet copy and the core's own mirror changed their ratios through channel-length modulation, and the CG, which runs near weak inversion, lost gm at the ff corners, where the core's strong-inversion current falls with mobility (Rin 67 ohm at ff_hot_rchigh). The core nfets now run near weak inversion at L = 8 um (drain-induced threshold shift would otherwise move the 55 mV across Rcore), every mirror pfet is L = 2 um, and the start-up sense device is ten times wider, because with NBIAS near the threshold the old one left the kick on (KICK at 0.66 V). RFIN now moves 44 mV at tt over the supply range. The CG current was then raised 9 percent, with the sink and CG copies narrowed to 4.6 um, which took S11 at ff_hot_rchigh from -8.08 to -8.40 dB and left the CG 106 mV above Vdsat at ss_hot_rclow.
+The constant-gm core of the first cut ran its nfets in strong inversion and its mirror pfets at L = 0.5 um. RFIN then moved 93 mV at tt from 1.62 to 1.98 V, because every pfet copy and the core's own mirror changed their ratios through channel-length modulation, and the CG, which runs near weak inversion, lost gm at the ff corners, where the core's strong-inversion current falls with mobility (Rin 67 ohm at ff_hot_rchigh). The core nfets now run near weak inversion at L = 8 um (drain-induced threshold shift would otherwise move the 55 mV across Rcore), every mirror pfet is L = 2 um, and the start-up sense device is ten times wider, because with NBIAS near the threshold the old one left the kick on (KICK at 0.66 V). RFIN now moves 44 mV at tt over the supply range. The CG current was then raised 9 percent, with the sink and CG copies narrowed to 4.6 um, which took S11 at ff_hot_rchigh from -8.08 to -8.40 dB and left the CG 108 mV above Vdsat at ss_hot_rclow with the core extracted.
 
 4.8 Sink capacitance at RFIN
 ----------------------------
@@ -136,6 +136,11 @@ Magic writes each transistor finger as its own instance, 490 in the core, and th
 ----------------------
 
 With the core extracted, NF at 2.45 GHz at tt came to 5.00 dB against the 5.0 dB limit. The followers add a third as much as the CS device at 2.45 GHz, so their current was raised from 1.7 to 2.0 mA each (gm from 20 to 24 mS), above the plan's 1.7 mA. NF at 2.45 GHz at tt fell to 4.95 dB and the power at tt rose to 22.4 mW, against 24 mW.
+
+4.12 Stale probe in the headroom bench
+--------------------------------------
+
+The headroom bench reads the core devices from probe copies, because their names change when the core is extracted. After the sink change of 4.8 the sink probe still had the 200 um, 0.25 um sizes, and a sign-off run reported 106 mV for the sink at ss_cold from the wrong device. tests/test_headroom.py compares every probe with lna/gumbal_core.spice and failed on it. The probe was corrected and the headroom figures in this document and in README.md come from the corrected bench (121 mV for the sink at ss_cold).
 
 5. Revision 2 noise figure attempts
 ===================================
@@ -259,7 +264,7 @@ The ac, noise, trim, startup and headroom benches were run once at the six cross
      - 9, 0.04 dB
      - 0.2
      - 2.39
-     - 137, 221
+     - 151, 221
    * - ff, 1.98 V, -20 C, low R and C
      - 16.35
      - -9.89
@@ -268,7 +273,7 @@ The ac, noise, trim, startup and headroom benches were run once at the six cross
      - 15, 0.62 dB
      - 2.8
      - 2.14
-     - 171, 739
+     - 172, 739
    * - ff, 1.98 V, -20 C, high R and C
      - 16.42
      - -9.98
@@ -277,7 +282,7 @@ The ac, noise, trim, startup and headroom benches were run once at the six cross
      - 15, 0.05 dB
      - 1.2
      - 2.94
-     - 175, 774
+     - 176, 774
    * - ss, 1.62 V, -20 C, low R and C
      - 15.62
      - -9.87
@@ -286,7 +291,7 @@ The ac, noise, trim, startup and headroom benches were run once at the six cross
      - 11, 0.01 dB
      - 2.1
      - 1.73
-     - 101, 321
+     - 116, 321
    * - tt, 1.62 V, 85 C
      - 15.34
      - -9.50
@@ -295,7 +300,7 @@ The ac, noise, trim, startup and headroom benches were run once at the six cross
      - 8, 0.05 dB
      - 0.2
      - 2.09
-     - 146, 230
+     - 163, 230
    * - tt, 1.98 V, -20 C
      - 16.16
      - -9.82
@@ -306,4 +311,4 @@ The ac, noise, trim, startup and headroom benches were run once at the six cross
      - 2.58
      - 152, 701
 
-The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.77 and 5.76 dB) and at tt, 1.62 V, 85 C (4.89 and 5.69 dB), for the reasons of section 5. Both ff, 1.98 V, -20 C crossings choose code 15 (section 6). The smallest device margin is 101 mV (ss, 1.62 V, -20 C, low R and C), against the 100 mV bound. Every other row is met at every crossing.
+The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.77 and 5.76 dB) and at tt, 1.62 V, 85 C (4.89 and 5.69 dB), for the reasons of section 5. Both ff, 1.98 V, -20 C crossings choose code 15 (section 6). The smallest device margin is 116 mV (ss, 1.62 V, -20 C, low R and C). Every other row is met at every crossing.

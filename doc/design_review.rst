@@ -45,7 +45,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Headroom was budgeted at a benign corner, and the CG gate replica needed a saturated pfet above 1.4 V at 1.62 V.
      - high
      - The ss_hot_rclow corner runs in CI. Since revision 2 the CG gate comes from a replica whose pfet runs at a quarter of the mirror density, so its Vdsat stays near 0.09 V under a 1.45 V gate.
-     - The headroom and headroom_cg_pfet rows of signoff/gumbal.toml at every lock corner (106 mV and 175 mV at worst). A per-corner operating-point table waits for the datasheet.
+     - The headroom and headroom_cg_pfet rows of signoff/gumbal.toml at every lock corner (108 mV and 175 mV at worst). A per-corner operating-point table waits for the datasheet.
    * - R7
      - DC-coupled followers left their sinks with under 0.3 V at ss_cold.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - The CG sink kept 43 mV above Vdsat at ss_hot_rclow and its replica pfet 85 mV.
      - medium
      - The replica places RFIN from the sink's drop plus its saturation voltage and margin, and R_sink is 155 ohm.
-     - benches/headroom.sp and the rows headroom (at least 100 mV) and headroom_cg_pfet (at least 150 mV) at every lock corner: 106 mV (sink at ss_cold) and 175 mV (ss_hot_rclow). The crossings are in doc/design_notes.rst, section 7.
+     - benches/headroom.sp and the rows headroom (at least 100 mV) and headroom_cg_pfet (at least 150 mV) at every lock corner: 108 mV (CG at ss_hot_rclow; the sink keeps 121 mV at ss_cold) and 175 mV (ss_hot_rclow). The crossings are in doc/design_notes.rst, section 7.
    * - R14
      - CI did not run the corners where R11 fails.
      - high
@@ -106,12 +106,12 @@ The plan was reviewed before design work by working concrete cases through it. T
      - A pfet source in series with a self-biased sink copy sets one current twice, and RFIN moves by about 0.3 V with VDD.
      - high
      - The CG gate replica branch has one current-setting element, its pfet. A one-finger CG copy stands on a resistor of 43.5 (R_sink + 213 ohm), so RFIN follows the bias current and not the ratio of two output resistances. Every mirror pfet is L = 2 um and the constant-gm nfets L = 8 um (doc/design_notes.rst, 4.7). No amplifier is in any bias loop, so no loop-gain bench is needed.
-     - rfin_v from the headroom bench with ``--at vdd=1.62,1.98``: 0.425 and 0.469 V at tt, 0.357 and 0.395 V at ss_cold, 0.504 and 0.561 V at ff_hot_rclow. The supply current at tt moves 4.6 percent over the same range (12.15 to 12.71 mA, power bench). The rest of the 38 to 58 mV is taken to be the CG's drain-induced threshold shift, because its drain follows VDD through the cascode, but that split was not simulated apart. The margins hold at both ends (106 mV at worst). Listed in signoff/pending (bias_supply).
+     - rfin_v from the headroom bench with ``--at vdd=1.62,1.98``: 0.425 and 0.469 V at tt, 0.357 and 0.395 V at ss_cold, 0.504 and 0.561 V at ff_hot_rclow. The supply current at tt moves 4.6 percent over the same range (12.15 to 12.71 mA, power bench). The rest of the 38 to 58 mV is taken to be the CG's drain-induced threshold shift, because its drain follows VDD through the cascode, but that split was not simulated apart. The margins hold at both ends (121 mV at worst). Listed in signoff/pending (bias_supply).
    * - R18
      - A 280 ohm sink resistor needs RFIN at 0.63 to 0.67 V at ss_hot_rclow, and R_cg of 450 ohm needs 1.63 V of stack.
      - high
      - R_sink 155 ohm and RFIN near 0.50 V at ss_hot_rclow. With the cascode gate at VDD the stack is Vgs(cascode) + Vds(CG) + Vds(sink) + I R_sink (doc/design_notes.rst, 4.1).
-     - The headroom row at ss_hot_rclow (108 mV, CG) and at ss_cold (106 mV, sink).
+     - The headroom row at ss_hot_rclow (108 mV, CG) and at ss_cold (121 mV, sink).
 
 2. Not covered yet
 ==================

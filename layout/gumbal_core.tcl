@@ -241,26 +241,27 @@ proc mos_row {xc yc w_total l nf {dummies 1}} {
     return $row
 }
 
-# Bar a to the bottom tap row at both ends, for sources on VSS
-proc tie_bar_a {row} {
-    lassign [dict get $row bar_a] ya yb
-    set yr [dict get $row rail_bottom]
+# A bar to a tap row at both ends of the row, from the rail to the bar's
+# far edge
+proc tie_bar {row bar rail} {
+    lassign [dict get $row $bar] ya yb
+    set yr [dict get $row $rail]
+    set far [expr {$rail eq "rail_bottom" ? $yb : $ya}]
     foreach x [list [expr {[lindex [dict get $row strips] 0] - 0.55}] \
                    [expr {[lindex [dict get $row strips] end] + 0.55}]] {
-        rect m2 [expr {$x - 0.3}] $yr [expr {$x + 0.3}] $yb
+        rect m2 [expr {$x - 0.3}] $yr [expr {$x + 0.3}] $far
         cut via1 [expr {$x - 0.13}] [expr {$yr - 0.13}] [expr {$x + 0.13}] [expr {$yr + 0.13}]
     }
 }
 
-# Bar b to the top tap row at both ends, for the MOS capacitors
+# Bar a to the bottom tap row, for sources on VSS
+proc tie_bar_a {row} {
+    tie_bar $row bar_a rail_bottom
+}
+
+# Bar b to the top tap row, for the MOS capacitors
 proc tie_bar_b {row} {
-    lassign [dict get $row bar_b] ya yb
-    set yr [dict get $row rail_top]
-    foreach x [list [expr {[lindex [dict get $row strips] 0] - 0.55}] \
-                   [expr {[lindex [dict get $row strips] end] + 0.55}]] {
-        rect m2 [expr {$x - 0.3}] $ya [expr {$x + 0.3}] $yr
-        cut via1 [expr {$x - 0.13}] [expr {$yr - 0.13}] [expr {$x + 0.13}] [expr {$yr + 0.13}]
-    }
+    tie_bar $row bar_b rail_top
 }
 
 # Metal3 verticals from a bar at chosen x positions to another height

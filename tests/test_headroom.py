@@ -99,22 +99,21 @@ def run_bench(folder, deck_text, bias_text=None):
     return result.stdout + result.stderr
 
 
-def margins(output):
+def matches(output, pattern):
     found = {}
     for line in output.splitlines():
-        match = MARGIN.match(line.strip())
+        match = pattern.match(line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def margins(output):
+    return matches(output, MARGIN)
 
 
 def figures(output):
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return matches(output, FIGURE)
 
 
 @pytest.fixture(scope="module")

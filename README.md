@@ -67,7 +67,7 @@ The following figures come from `signoff run signoff/gumbal.toml` with gumbal_co
 | Transient gain from enable (dB) | at least 10 | 15.79 | 15.58 | 15.60 | 13.73 | 13.65 | met |
 | Lowest real part of port impedances (ohm) | at least 0 | 2.46 | 2.31 | 2.64 | 2.54 | 2.28 | met |
 | Start-up time (us) | at most 5 | 2.56 | 2.18 | 1.92 | 1.80 | 2.29 | met |
-| Smallest Vds - Vdsat (mV) | at least 100 | 151 | 106 | 108 | 153 | 164 | met |
+| Smallest Vds - Vdsat (mV) | at least 100 | 159 | 121 | 108 | 155 | 171 | met |
 | CG gate replica pfet Vds - Vdsat (mV) | at least 150 | 475 | 358 | 175 | 247 | 294 | met |
 
 The noise rows miss their limits at the three hot corners, and signoff/pending lists both with these figures, the four recorded attempts and the blocking term (doc/design_notes.rst, section 5). The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, and a core gain of 15.0 to 17.2 dB at 2.45 GHz on ideal bias lines (benches/core.sp). The behavioural model is not built yet, so the model row is pending as well. `make check` prints the whole pending list. The drawn core is shown below (doc/gumbal_core_layout.png, 157.6 x 136.1 um).
