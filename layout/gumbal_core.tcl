@@ -24,7 +24,7 @@ array set size {
     rcg_units     7       rcs_units     15
     rsink_w       4       rsink_l       10.43
     rdeg_w        6       rdeg_l        2.0
-    rdeg_fixed    6
+    rdeg_fixed    7
     seg0_units    1       seg1_units    2       seg2_units    4       seg3_units    8
     rhigh_w       0.35    rcsg_l        19.3    rt_l          19.3
     ceq_w         10      ceq_l         10      ceq_output    CSOUT

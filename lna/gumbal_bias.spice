@@ -141,9 +141,9 @@ XMcsc    CSREF CASBIAS CSREFD VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1
 XMcsr    CSREFD CSREF CSREFSRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +        ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* code 8 degeneration at 40 times: fixed branch 227 ohm, weight-8 branch
+* code 8 degeneration at 40 times: fixed branch 195 ohm, weight-8 branch
 * 171 ohm with a 1:40 copy of its switch
-XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=6.72 r=60.8
+XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=5.42 r=60.8
 XRcsseg  CSREFSRC CSREFSEG sky130_fd_pr__res_generic_po w=2 l=4.43 r=60.8
 XMcssw   CSREFSEG VDD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
 +        ad=1.74 as=3.48 pd=12.58 ps=25.16

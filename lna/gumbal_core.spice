@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------------
 * gumbal_core.spice    CG and CS stages with trimmed degeneration
 * ---------------------------------------------------------------------------
-* Fingers are 5 um wide (10 um in the MOS capacitors). Junction areas follow the usual shared-diffusion
-* count: drain strips int((nf+1)/2), source strips int((nf+2)/2), 0.29 um long.
+* Fingers are 5 um wide (10 um in the MOS capacitors). Junction areas
+* follow the usual shared-diffusion count: drain strips int((nf+1)/2),
+* source strips int((nf+2)/2), 0.29 um long.
 * Every res_generic_po carries its two contact heads in r, because the
 * kit's model holds the body alone: 152 ohm a poly contact and floor(w/0.34)
 * contacts an end, as drawn.
@@ -93,17 +94,19 @@ XRcs15  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
 * ---------------------------------------------------------------------------
 * Degeneration and trim
 * ---------------------------------------------------------------------------
-* Every segment is one 34 ohm unit, 16 ohm of body and 18 ohm of heads. Six in parallel form the fixed branch.
-* A branch of weight k is k units and a switch of k times 60 um, so the
-* branch conductances stay binary. The switches are twice the first cut's,
-* so that they stay near a quarter of each branch at 85 C and the trim keeps
-* its reach at the hot corners.
+* Every segment is one 34 ohm unit, 16 ohm of body and 18 ohm of heads.
+* Seven in parallel form the fixed branch, which holds the step from code 0
+* to 1 under 0.35 dB. A branch of weight k is k units and a switch of k
+* times 60 um, so the branch conductances stay binary. The switches are
+* twice the first cut's, so that they stay a small share of each branch at
+* 85 C and the trim keeps its reach at the hot corners.
 XRf1    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf2    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf3    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf4    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf5    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf6    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
+XRf7    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 
 * weight 1
 XR0a    CSSRC SEG0 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
