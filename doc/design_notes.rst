@@ -105,7 +105,7 @@ With the cascode and a 320 ohm R_cg, the CG path lagged the CS path by 27 degree
 4.5 Balance spread over the corners
 -----------------------------------
 
-The constant-gm bias holds the CG gm near 1/R, so the CG gm rises about 14 percent at low R. The CS runs in strong inversion near velocity saturation and its degenerated gm hardly follows, so the untrimmed imbalance moved from -0.7 dB at ss_cold to +2.2 dB at ff_hot_rclow, more than the trim could reach. Four changes brought the code 8 imbalance to within 0.92 dB at the lock corners on the extracted core: R_cg lowered from 300 to 240 ohm, n lowered from 2.5 to 2.14 (seven and fifteen 1.68 kohm units), the degeneration unit lowered from 39 ohm to 34 ohm with its contact heads (section 4.9), and the trim switches doubled, so that their on-resistance stays near a quarter of each branch at 85 C and the trim keeps its reach.
+The constant-gm bias holds the CG gm near 1/R, so the CG gm rises about 14 percent at low R. The CS runs in strong inversion near velocity saturation and its degenerated gm hardly follows, so the untrimmed imbalance moved from -0.7 dB at ss_cold to +2.2 dB at ff_hot_rclow, more than the trim could reach. Four changes brought the code 8 imbalance to within 0.80 dB at the lock corners on the extracted core: R_cg lowered from 300 to 240 ohm, n lowered from 2.5 to 2.14 (seven and fifteen 1.68 kohm units), the degeneration unit lowered from 39 ohm to 34 ohm with its contact heads (section 4.9) with seven of them in the fixed branch (section 4.13), and the trim switches doubled, so that their on-resistance stays near a quarter of each branch at 85 C and the trim keeps its reach.
 
 4.6 CS headroom with a larger R_cs
 ----------------------------------
@@ -142,6 +142,11 @@ With the core extracted, NF at 2.45 GHz at tt came to 5.00 dB against the 5.0 dB
 
 The headroom bench reads the core devices from probe copies, because their names change when the core is extracted. After the sink change of 4.8 the sink probe still had the 200 um, 0.25 um sizes, and a sign-off run reported 106 mV for the sink at ss_cold from the wrong device. tests/test_headroom.py compares every probe with lna/gumbal_core.spice and failed on it. The probe was corrected and the headroom figures in this document and in README.md come from the corrected bench (121 mV for the sink at ss_cold).
 
+4.13 Trim steps at the low codes
+--------------------------------
+
+With six fixed units of 34 ohm, the step from code 0 to 1 came to 0.37 dB at tt with the core extracted, over the 0.35 dB bound. A seventh fixed unit brings it to 0.29 dB and moves 0.1 dB of CS-path gain up at code 8, which the hot corners need. It also moves the balance point at tt from code 6 to code 5 and shortens the span below it (section 6).
+
 5. Revision 2 noise figure attempts
 ===================================
 
@@ -171,11 +176,11 @@ The noise rows were run at every lock corner after each change, attempts 1 to 3 
      - 5.14 / 5.88 dB
      - 5.28 / 6.00 dB
      - 5.00 / 6.00 dB
-   * - 4. Kept, extracted: weak-inversion bias core, L = 2 um mirrors, CG current up 9 percent, sink 100 um at L = 0.15 um, n = 2.14, 34 ohm units with heads, followers at 2 mA
+   * - 4. Kept, extracted: weak-inversion bias core, L = 2 um mirrors, CG current up 9 percent, sink 100 um at L = 0.15 um, n = 2.14, 34 ohm units with heads, seven fixed units, followers at 2 mA
      - 4.37 / 4.95 dB
-     - 5.12 / 5.87 dB
-     - 5.31 / 6.07 dB
-     - 4.96 / 5.95 dB
+     - 5.13 / 5.88 dB
+     - 5.31 / 6.08 dB
+     - 4.95 / 5.95 dB
 
 Attempt 1 had the lowest noise, with a 27 degree phase error, the CG sink 47 mV short of saturation, the CG replica pfet 0 mV above Vdsat at ss_hot_rclow, and code 8 unbalanced by 2.2 dB. Attempts 2 to 4 traded noise for headroom, phase, balance and match, and attempt 4 meets every other binding row at every lock corner with the core extracted. The budget at tt and 0.9 GHz, recomputed from the noise bench's device contributions of attempt 4 on the schematic, is the following.
 
@@ -208,7 +213,7 @@ Attempt 1 had the lowest noise, with a 27 degree phase error, the CG sink 47 mV 
      - 1.16
      - 1.72
 
-The term that blocks the rows is the CS device. Its F - 1 is near twice gamma/(gm Rs), with gamma near 1.45 plus flicker, at 74 mS, and gm cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.41 dB extracted) and more current breaks the CS headroom at ss_hot_rclow. The sink and its resistor are the second term, because the stack at ss_hot_rclow leaves 155 ohm for R_sink. At 85 C device noise rises by about 1.2 while the source stays at 290 K, which takes NF to 5.0 to 5.3 dB at 0.9 GHz and 5.9 to 6.1 dB at 2.45 GHz at the hot lock corners. Both noise rows stay pending with these figures. Closing them needs a change of architecture or of the power and input-capacitance budgets, for example a CS in moderate inversion behind a lower-capacitance input, which is outside the widths and currents tried here.
+The term that blocks the rows is the CS device. Its F - 1 is near twice gamma/(gm Rs), with gamma near 1.45 plus flicker, at 74 mS, and gm cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.39 dB extracted) and more current breaks the CS headroom at ss_hot_rclow. The sink and its resistor are the second term, because the stack at ss_hot_rclow leaves 155 ohm for R_sink. At 85 C device noise rises by about 1.2 while the source stays at 290 K, which takes NF to 4.95 to 5.31 dB at 0.9 GHz and 5.88 to 6.08 dB at 2.45 GHz at the hot lock corners. Both noise rows stay pending with these figures. Closing them needs a change of architecture or of the power and input-capacitance budgets, for example a CS in moderate inversion behind a lower-capacitance input, which is outside the widths and currents tried here.
 
 6. Trim range
 =============
@@ -224,19 +229,19 @@ The trim search chose the codes below in ``signoff run signoff/gumbal.toml`` wit
      - Largest code 8 imbalance
      - Largest imbalance at the chosen code
    * - Lock corners
-     - 6 to 15
-     - 0.92 dB (ff_hot_rclow)
-     - 0.43 dB (ff_hot_rclow)
-   * - 30 mismatch samples at tt
-     - 3 to 11
-     - 0.93 dB (sample 3)
-     - 0.09 dB (sample 4)
-   * - Six crossings
      - 5 to 15
-     - 1.21 dB (ff, 1.98 V, -20 C, low R and C)
-     - 0.62 dB (ff, 1.98 V, -20 C, low R and C)
+     - 0.80 dB (ff_hot_rclow)
+     - 0.37 dB (ff_hot_rclow)
+   * - 30 mismatch samples at tt
+     - 2 to 8
+     - 0.91 dB (sample 20)
+     - 0.09 dB (sample 8)
+   * - Six crossings
+     - 4 to 15
+     - 1.09 dB (ff, 1.98 V, -20 C, low R and C)
+     - 0.56 dB (ff, 1.98 V, -20 C, low R and C)
 
-The lowest code chosen is 3, so three codes stay spare below. Three lock corners (ss_hot_rclow, ff_hot_rclow, ff_hot_rchigh) and two crossings (ff, 1.98 V, -20 C, with low and with high R and C) choose code 15, the end of the range, so no code stays spare above, which the range needs. The imbalance row is still met there, with 0.62 dB at worst. At tt the balance point is code 6, and codes 15 and 0 give +0.88 dB and -1.55 dB of CS-path gain about it. The binary conductance trim has its large steps at the low codes, and the step from code 0 to 1 is 0.37 dB, over the 0.35 dB bound. Its reach above code 8 is 0.66 dB at tt and 0.50 dB at ff_hot_rclow, while that corner needs 0.92 dB. Placing code 8 higher would push the mismatch samples below code 0, so the range is listed in signoff/pending until the corner spread of the balance point is reduced.
+The lowest code chosen is 2, so two codes stay spare below. Three lock corners (ss_hot_rclow, ff_hot_rclow, ff_hot_rchigh) and two crossings (ff, 1.98 V, -20 C, with low and with high R and C) choose code 15, the end of the range, so no code stays spare above, which the range needs. The imbalance row is still met there, with 0.56 dB at worst. At tt the balance point is code 5, and codes 15 and 0 give +0.96 dB and -1.12 dB of CS-path gain about it, short of the -1.5 dB that the range needs below. The largest step is 0.29 dB (code 0 to 1 at tt). The binary conductance trim has its large steps at the low codes, so its reach above code 8 is only 0.59 dB at tt and 0.43 dB at ff_hot_rclow, while that corner needs 0.80 dB. Placing code 8 higher would push the mismatch samples below code 0, so the range is listed in signoff/pending until the corner spread of the balance point is reduced.
 
 7. Crossings
 ============
@@ -257,58 +262,58 @@ The ac, noise, trim, startup and headroom benches were run once at the six cross
      - Start-up (us)
      - Margins (mV)
    * - ss, 1.62 V, 85 C, high R and C
-     - 15.38
-     - -9.22
+     - 15.45
+     - -9.20
      - 4.77
-     - 5.76
-     - 9, 0.04 dB
+     - 5.74
+     - 8, 0.02 dB
      - 0.2
      - 2.39
      - 151, 221
    * - ff, 1.98 V, -20 C, low R and C
-     - 16.35
-     - -9.89
-     - 4.06
-     - 4.23
-     - 15, 0.62 dB
-     - 2.8
-     - 2.14
+     - 16.40
+     - -9.87
+     - 4.05
+     - 4.22
+     - 15, 0.56 dB
+     - 2.9
+     - 2.15
      - 172, 739
    * - ff, 1.98 V, -20 C, high R and C
-     - 16.42
-     - -9.98
-     - 3.67
-     - 3.98
-     - 15, 0.05 dB
+     - 16.48
+     - -9.96
+     - 3.66
+     - 3.97
+     - 15, 0.00 dB
      - 1.2
-     - 2.94
+     - 2.95
      - 176, 774
    * - ss, 1.62 V, -20 C, low R and C
-     - 15.62
-     - -9.87
-     - 4.20
-     - 4.70
-     - 11, 0.01 dB
+     - 15.69
+     - -9.85
+     - 4.19
+     - 4.68
+     - 10, 0.01 dB
      - 2.1
      - 1.73
      - 116, 321
    * - tt, 1.62 V, 85 C
-     - 15.34
-     - -9.50
-     - 4.89
-     - 5.69
-     - 8, 0.05 dB
+     - 15.41
+     - -9.47
+     - 4.88
+     - 5.67
+     - 7, 0.02 dB
      - 0.2
      - 2.09
-     - 163, 230
+     - 165, 230
    * - tt, 1.98 V, -20 C
-     - 16.16
-     - -9.82
-     - 3.90
-     - 4.31
-     - 5, 0.06 dB
+     - 16.22
+     - -9.80
+     - 3.89
+     - 4.29
+     - 4, 0.04 dB
      - 0.6
-     - 2.58
-     - 152, 701
+     - 2.59
+     - 153, 701
 
-The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.77 and 5.76 dB) and at tt, 1.62 V, 85 C (4.89 and 5.69 dB), for the reasons of section 5. Both ff, 1.98 V, -20 C crossings choose code 15 (section 6). The smallest device margin is 116 mV (ss, 1.62 V, -20 C, low R and C). Every other row is met at every crossing.
+The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.77 and 5.74 dB) and at tt, 1.62 V, 85 C (4.88 and 5.67 dB), for the reasons of section 5. Both ff, 1.98 V, -20 C crossings choose code 15 (section 6). The smallest device margin is 116 mV (ss, 1.62 V, -20 C, low R and C). Every other row is met at every crossing.

@@ -24,13 +24,13 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R2
      - The centre code sat off the balance point because the DC-block divider, the CS body effect and the followers were left out, so a mismatch sample could break the 1.0 dB row.
      - high
-     - The CS DC block is 5 pF, 20 times the CS input. R_cs (112 ohm) was set on the simulated balance, with code 8 placed two codes above the balance point at tt so that the hot corners stay within reach (doc/design_notes.rst, section 6).
-     - Trim bench: untrimmed imbalance at code 8 is 0.26 dB at tt, and imbalance_mc is 0.09 dB at worst over 30 samples.
+     - The CS DC block is 5 pF, 20 times the CS input. R_cs (112 ohm) was set on the simulated balance, with code 8 placed three codes above the balance point at tt so that the hot corners stay within reach (doc/design_notes.rst, section 6).
+     - Trim bench: untrimmed imbalance at code 8 is 0.39 dB at tt, and imbalance_mc is 0.09 dB at worst over 30 samples.
    * - R3
      - With binary conductance branches the trim could not reach both +0.6 dB and -1.5 dB with steps of 0.35 dB or less, and a fixed CS replica let the current move with the code.
      - high
-     - Six fixed units and branches of 1, 2, 4 and 8 units of 34 ohm, contact heads included. The CS gate replica carries the code 8 network.
-     - Trim bench code table at tt: the balance point is code 6, and codes 15 and 0 give +0.88 dB and -1.55 dB of CS-path gain about it. The largest step is 0.37 dB (code 0 to 1), over the 0.35 dB bound, and is listed in signoff/pending (trim_range). A plot waits for the datasheet.
+     - Seven fixed units and branches of 1, 2, 4 and 8 units of 34 ohm, contact heads included. The CS gate replica carries the code 8 network.
+     - Trim bench code table at tt: the largest step is 0.29 dB (code 0 to 1). The balance point is code 5, and codes 15 and 0 give +0.96 dB and -1.12 dB of CS-path gain about it, short of -1.5 dB, and code 8 sits three steps above it rather than one. Listed in signoff/pending (trim_range). A plot waits for the datasheet.
    * - R4
      - The noise budget left out the followers, which give about 0.3 gamma in F - 1.
      - high
@@ -40,7 +40,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - The cascode source pole and the CS Cgd feedforward add 7 to 10 degrees that the plan did not budget.
      - high
      - The total path delays are matched. Since revision 2 the cascoded CG path is the slower one, so a 200 fF equaliser sits on the CS drain (doc/design_notes.rst, 4.4).
-     - phase_error: 0.45 deg at tt and 1.40 deg at worst (ff_hot_rclow); phase_error_mc: 1.33 deg at worst.
+     - phase_error: 0.46 deg at tt and 1.46 deg at worst (ff_hot_rclow); phase_error_mc: 1.20 deg at worst.
    * - R6
      - Headroom was budgeted at a benign corner, and the CG gate replica needed a saturated pfet above 1.4 V at 1.62 V.
      - high
@@ -50,12 +50,12 @@ The plan was reviewed before design work by working concrete cases through it. T
      - DC-coupled followers left their sinks with under 0.3 V at ss_cold.
      - high
      - The followers are AC-coupled, with their gates at VDD through 20 kohm.
-     - The function row at every corner (13.65 dB at worst, ff_hot_rchigh).
+     - The function row at every corner (13.71 dB at worst, ff_hot_rchigh).
    * - R8
      - The input capacitance came to 0.85 to 1.1 pF, not 0.7 pF.
      - high
      - A budget of 0.9 pF. The CS is 320 um, the CG 200 um, its cascode 120 um and the sink 100 um at L = 0.15 um (doc/design_notes.rst, 4.8).
-     - The s11 row at every corner with the core extracted (-8.41 dB at worst, ff_hot_rchigh).
+     - The s11 row at every corner with the core extracted (-8.39 dB at worst, ff_hot_rchigh).
    * - R9
      - A failed analysis inside the trim loop leaves the previous plot in place while ngspice exits 0.
      - medium
@@ -65,7 +65,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Bias filters of 0.3 MHz made start-up take 5 to 5.5 us.
      - low
      - Every bias line of the first cut has its filter corner between 0.88 and 1.04 MHz at ss_cold, from an AC run of each line with its loads (outside CI). The two filters that revision 2 added, 32 kohm into the 5 pF CG gate decoupling and 120 kohm into the 1.3 pF cascode gate decoupling, give 0.92 and 0.90 MHz at ss_cold in the same kind of AC run, on the schematic.
-     - The startup row: 2.56 us at worst (tt).
+     - The startup row: 2.57 us at worst (tt).
    * - S1
      - The start-up row timed each run to 1 percent of its own final current. A start-up that works only from an EN edge would leave a supply ramp with EN tied high dead, yet settle on its own leakage at once, and the row would pass.
      - high
@@ -76,11 +76,11 @@ The plan was reviewed before design work by working concrete cases through it. T
      - With the CG gate at VDD, the CG at ff, 1.62 V, 85 C kept 0.22 V above Vdsat, Rin rose to 69 ohm, S11 fell to -7.0 to -7.8 dB and NF rose to 5.2 and 5.6 dB.
      - high
      - Revision 2: RFIN held at 0.36 to 0.50 V by the CG gate replica, the CG cascoded with its gate at VDD, R_cg 240 ohm (the CS headroom at ss_hot_rclow bounds the CG path gain, doc/design_notes.rst 4.5 and 4.6).
-     - s11 met at every lock corner with the core extracted (-8.41 dB at worst, ff_hot_rchigh), and rin_0g4_ohm printed by the ac bench (45 to 63 ohm). The noise rows stay missed at the three hot lock corners (5.33 and 6.10 dB at worst) and pending after four recorded attempts (doc/design_notes.rst, section 5).
+     - s11 met at every lock corner with the core extracted (-8.39 dB at worst, ff_hot_rchigh), and rin_0g4_ohm printed by the ac bench (45 to 62 ohm). The noise rows stay missed at the three hot lock corners (5.31 and 6.08 dB at worst) and pending after four recorded attempts (doc/design_notes.rst, section 5).
    * - R12
      - The trim range ran out at one crossing (code 15 with 0.24 dB left) and mismatch spread the balance point by 0.59 dB.
      - high
-     - The code 8 imbalance was pulled to within 0.92 dB over the lock corners (doc/design_notes.rst, 4.5), with 34 ohm degeneration units and doubled switches.
+     - The code 8 imbalance was pulled to within 0.80 dB over the lock corners (doc/design_notes.rst, 4.5), with 34 ohm degeneration units and doubled switches.
      - The code table of doc/design_notes.rst, section 6 (``make trim-codes``). The imbalance row is met everywhere, but code 15 is chosen at three lock corners, so no code is spare above. Listed in signoff/pending (trim_range).
    * - R13
      - The CG sink kept 43 mV above Vdsat at ss_hot_rclow and its replica pfet 85 mV.
@@ -96,7 +96,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - A larger R_cg raises Rin through the CG output resistance, to about 66 ohm at R_cg = 400 ohm.
      - high
      - The CG is cascoded (gm ro of the pair above 100), so Rin follows 1/(gm + gmb) and the remaining spread comes from the constant-gm current against R.
-     - rin_0g4_ohm from the ac bench at every lock corner (49 ohm at tt, 45 ohm at ss_hot_rclow, 63 ohm at ff_hot_rchigh) and the s11 row.
+     - rin_0g4_ohm from the ac bench at every lock corner (49 ohm at tt, 45 ohm at ss_hot_rclow, 62 ohm at ff_hot_rchigh) and the s11 row.
    * - R16
      - With 2 pF of decoupling the CG gate follows about 20 percent of the input.
      - high

@@ -53,24 +53,24 @@ The following figures come from `signoff run signoff/gumbal.toml` with gumbal_co
 
 | Row | Limit | tt | ss_cold | ss_hot_rclow | ff_hot_rclow | ff_hot_rchigh | Status |
 |---|---|---|---|---|---|---|---|
-| Gain, lowest 0.4 to 2.5 GHz (dB) | at least 10 | 15.72 | 15.51 | 15.53 | 13.67 | 13.58 | met |
-| NF at 0.9 GHz (dB) | at most 4.5 | 4.38 | 3.83 | 5.14 | 5.33 | 4.97 | missed at the hot corners |
-| NF at 2.45 GHz (dB) | at most 5.0 | 4.97 | 4.53 | 5.90 | 6.10 | 5.97 | missed at the hot corners |
-| S11, highest 0.4 to 2.5 GHz (dB) | at most -8 | -9.67 | -9.30 | -9.81 | -9.19 | -8.41 | met |
-| Imbalance after trim (dB) | at most 1.0 | 0.04 | 0.07 | 0.14 | 0.43 | 0.05 | met |
-| Imbalance at code 8 (dB) | printed | 0.26 | 0.21 | 0.59 | 0.92 | 0.61 | |
-| Chosen code | | 6 | 7 | 15 | 15 | 15 | |
-| Phase error at chosen code (deg) | at most 10 | 0.45 | 0.58 | 0.57 | 1.40 | 0.19 | met |
+| Gain, lowest 0.4 to 2.5 GHz (dB) | at least 10 | 15.79 | 15.58 | 15.60 | 13.73 | 13.63 | met |
+| NF at 0.9 GHz (dB) | at most 4.5 | 4.37 | 3.83 | 5.13 | 5.31 | 4.95 | missed at the hot corners |
+| NF at 2.45 GHz (dB) | at most 5.0 | 4.95 | 4.51 | 5.88 | 6.08 | 5.95 | missed at the hot corners |
+| S11, highest 0.4 to 2.5 GHz (dB) | at most -8 | -9.64 | -9.27 | -9.78 | -9.16 | -8.39 | met |
+| Imbalance after trim (dB) | at most 1.0 | 0.01 | 0.06 | 0.04 | 0.37 | 0.00 | met |
+| Imbalance at code 8 (dB) | printed | 0.39 | 0.34 | 0.44 | 0.80 | 0.49 | |
+| Chosen code | | 5 | 5 | 15 | 15 | 15 | |
+| Phase error at chosen code (deg) | at most 10 | 0.46 | 0.48 | 0.65 | 1.46 | 0.15 | met |
 | Imbalance, 30 samples, worst (dB) | at most 1.0 | 0.09 | | | | | met |
-| Phase error, 30 samples, worst (deg) | at most 10 | 1.33 | | | | | met |
-| Supply power (mW) | at most 24 | 22.40 |  |  |  |  | met |
-| Transient gain from enable (dB) | at least 10 | 15.79 | 15.58 | 15.60 | 13.73 | 13.65 | met |
-| Lowest real part of port impedances (ohm) | at least 0 | 2.46 | 2.31 | 2.64 | 2.54 | 2.28 | met |
-| Start-up time (us) | at most 5 | 2.56 | 2.18 | 1.92 | 1.80 | 2.29 | met |
-| Smallest Vds - Vdsat (mV) | at least 100 | 159 | 121 | 108 | 155 | 171 | met |
+| Phase error, 30 samples, worst (deg) | at most 10 | 1.20 | | | | | met |
+| Supply power (mW) | at most 24 | 22.40 | | | | | met |
+| Transient gain from enable (dB) | at least 10 | 15.85 | 15.65 | 15.67 | 13.79 | 13.71 | met |
+| Lowest real part of port impedances (ohm) | at least 0 | 2.45 | 2.30 | 2.63 | 2.53 | 2.26 | met |
+| Start-up time (us) | at most 5 | 2.57 | 2.18 | 1.92 | 1.80 | 2.29 | met |
+| Smallest Vds - Vdsat (mV) | at least 100 | 161 | 121 | 108 | 157 | 172 | met |
 | CG gate replica pfet Vds - Vdsat (mV) | at least 150 | 475 | 358 | 175 | 247 | 294 | met |
 
-The noise rows miss their limits at the three hot corners, and signoff/pending lists both with these figures, the four recorded attempts and the blocking term (doc/design_notes.rst, section 5). The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, and a core gain of 15.0 to 17.2 dB at 2.45 GHz on ideal bias lines (benches/core.sp). The behavioural model is not built yet, so the model row is pending as well. `make check` prints the whole pending list. The drawn core is shown below (doc/gumbal_core_layout.png, 157.6 x 136.1 um).
+The noise rows miss their limits at the three hot corners, and signoff/pending lists both with these figures, the four recorded attempts and the blocking term (doc/design_notes.rst, section 5). The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, and a core gain of 14.9 to 17.3 dB at 2.45 GHz on ideal bias lines (benches/core.sp). The behavioural model is not built yet, so the model row is pending as well. `make check` prints the whole pending list. The drawn core is shown below (doc/gumbal_core_layout.png, 164.1 x 136.1 um).
 
 ![gumbal_core layout](doc/gumbal_core_layout.png)
 
@@ -94,7 +94,7 @@ The other targets are the following.
 | `make crossings` | the ac, noise, trim, startup and headroom benches at the six crossings of scripts/crossings.toml, outside CI |
 | `make trim-codes` | the chosen trim codes of the last sign-off run and of the crossings |
 
-`.ci/run` installs what CI needs and calls `make check`. Only pytest is taken from PyPI. CI_TIME
+`.ci/run` installs what CI needs and calls `make check`. Only pytest is taken from PyPI. On this machine `.ci/run` took 4 min 19 s of wall time on 8 cores, in a clean clone with an empty HOME.
 
 ## 5. Tree
 
