@@ -69,7 +69,6 @@ save @m.xdut.xsf.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsf.xmsp.msky130_fd_
 save @m.xdut.xsf.xmsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsf.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbias.xmsinkr.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmsinkr.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbias.xmcgr.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmcgr.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xbias.xmcgcr.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmcgcr.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbias.xmcsc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmcsc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbias.xmcsr.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmcsr.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbias.xmcasr.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmcasr.msky130_fd_pr__nfet_01v8[vdsat]
@@ -107,7 +106,6 @@ let m_xmsp = @m.xdut.xsf.xmsp.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xsf.
 let m_xmsn = @m.xdut.xsf.xmsn.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xsf.xmsn.msky130_fd_pr__nfet_01v8[vdsat][last]
 let m_xmsinkr = @m.xdut.xbias.xmsinkr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmsinkr.msky130_fd_pr__nfet_01v8[vdsat][last]
 let m_xmcgr = @m.xdut.xbias.xmcgr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcgr.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmcgcr = @m.xdut.xbias.xmcgcr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcgcr.msky130_fd_pr__nfet_01v8[vdsat][last]
 let m_xmcsc = @m.xdut.xbias.xmcsc.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcsc.msky130_fd_pr__nfet_01v8[vdsat][last]
 let m_xmcsr = @m.xdut.xbias.xmcsr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcsr.msky130_fd_pr__nfet_01v8[vdsat][last]
 let m_xmcasr = @m.xdut.xbias.xmcasr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcasr.msky130_fd_pr__nfet_01v8[vdsat][last]
@@ -134,7 +132,7 @@ let m_xmcgp = abs(@m.xdut.xbias.xmcgp.msky130_fd_pr__pfet_01v8[vds][last]) - abs
 let margin_min = 10
 set worst = none
 foreach name m_xpcg m_xpcgc m_xpsink m_xpcs m_xpcas m_xmfp
-+ m_xmfn m_xmsp m_xmsn m_xmsinkr m_xmcgr m_xmcgcr m_xmcsc
++ m_xmfn m_xmsp m_xmsn m_xmsinkr m_xmcgr m_xmcsc
 + m_xmcsr m_xmcasr m_xmsfr m_xmibd m_xmibm m_xmlown
 + m_xmcore1 m_xmcore2 m_xmcore3 m_xmcore4 m_xmcore5 m_xmsinkp
 + m_xmcsp m_xmcasp m_xmsfp m_xmsfpd m_xmlowp m_xmcorep1

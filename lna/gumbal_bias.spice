@@ -117,18 +117,13 @@ XMlowp   PBLOW PBLOW VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8
 * CG gate and input-level replica
 * ---------------------------------------------------------------------------
 * The pfet alone sets the current. A one-finger CG copy (1:43.5) stands on
-* 15.1 kohm, 43.5 x (155 + 192) ohm, so that RFREF sits at the sink drop plus
-* its saturation voltage and margin, and tracks I R over the corners. The
-* copy has its own cascode copy with the gate at VDD, so that it sees the
-* CG's drain voltage at every supply and its drain-induced threshold shift
-* cancels in RFIN.
+* 16 kohm, 43.5 x (155 + 213) ohm, so that RFREF sits at the sink drop plus
+* its saturation voltage and margin, and tracks I R over the corners.
 XMcgp    CGREF PBLOW VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=2 nf=24
 +        ad=69.6 as=72.5 pd=493.9 ps=514.5
-XMcgcr   CGREF CGDRIVE CGMIDR VSS sky130_fd_pr__nfet_01v8 w=2.76 l=0.15 nf=1
-+        ad=0.8004 as=0.8004 pd=6.1 ps=6.1
-XMcgr    CGMIDR CGREF RFREF VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=1
+XMcgr    CGREF CGREF RFREF VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=1
 +        ad=1.334 as=1.334 pd=9.78 ps=9.78
-XRrfref  RFREF VSS sky130_fd_pr__res_generic_po w=2 l=606.9 r=60.8
+XRrfref  RFREF VSS sky130_fd_pr__res_generic_po w=2 l=643.18 r=60.8
 
 * ---------------------------------------------------------------------------
 * CS replica

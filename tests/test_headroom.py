@@ -126,7 +126,7 @@ def test_smallest_margin_is_reported(typical):
     printed = margins(typical)
     pfet = printed.pop("m_xmcgp")
     found = figures(typical)
-    assert len(printed) == 32
+    assert len(printed) == 31
     assert found["margin_min_mv"] == pytest.approx(1e3 * min(printed.values()), abs=1e-3)
     assert found["margin_cg_pfet_mv"] == pytest.approx(1e3 * pfet, abs=1e-3)
 
