@@ -147,6 +147,11 @@ The headroom bench reads the core devices from probe copies, because their names
 
 With six fixed units of 34 ohm, the step from code 0 to 1 came to 0.37 dB at tt with the core extracted, over the 0.35 dB bound. A seventh fixed unit brings it to 0.29 dB and moves 0.1 dB of CS-path gain up at code 8, which the hot corners need. It also moves the balance point at tt from code 6 to code 5 and shortens the span below it (section 6).
 
+4.14 Cascoded copy in the input-level replica
+---------------------------------------------
+
+RFIN moves 44 mV at tt from 1.62 to 1.98 V, more than the 4.6 percent that the bias current moves, because the core CG sees its drain follow VDD through the cascode while the diode-connected copy in the replica does not. A cascode copy with its gate at VDD was placed on the replica's CG copy, so that both see the same drain voltage, and RFIN then moved 27 mV. At 1.98 V, however, that cascode copy has its drain at the CG gate (about 1.3 V) and its source near VDD less its Vgs, and it kept -17 mV above Vdsat at ff, 1.98 V, -20 C, high R and C and 18 mV at the same corner with low R and C. The change was taken back, and RFIN's supply dependence stays listed in signoff/pending (bias_supply).
+
 5. Revision 2 noise figure attempts
 ===================================
 
