@@ -5,7 +5,7 @@ Gumbal Design Notes
 1. Scope
 ========
 
-Each note below is a design failure met while the LNA was built, with its cause and the fix. Sections 2 and 3 cover the first cut, sections 4 to 7 revision 2 of the input stage. Figures are from the schematic at the corner named, from single bench runs unless a sign-off run is named.
+Each note below is a design failure met while the LNA was built, with its cause and the fix. Sections 2 and 3 cover the first cut, sections 4 to 7 revision 2 of the input stage. Figures are from the schematic at the corner named, from single bench runs, unless a sign-off run or the extracted core is named. Sections 5 to 7 name the run of each table.
 
 2. First cut failures and fixes
 ===============================
