@@ -7,7 +7,8 @@ BENCHES  := ac noise power tran stab startup headroom trim
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical trim test check clean layout extract layout-png
+.PHONY: all typical trim test check clean layout extract layout-png \
+        crossings trim-codes
 
 all: typical
 
@@ -54,7 +55,6 @@ CROSSINGS         := ss_hot_rchigh ff_cold_rclow ff_cold_rchigh ss_cold_rclow \
                      tt_hot_low tt_cold_high
 CROSSING_BENCHES  := ac noise trim startup headroom
 
-.PHONY: crossings
 # A missed row stops nothing, so that every crossing is recorded. The target
 # still fails at the end when any run did.
 crossings: extract
@@ -71,7 +71,6 @@ crossings: extract
 	exit $$status
 
 # Chosen trim codes of the last sign-off run and of the crossings
-.PHONY: trim-codes
 trim-codes:
 	@tclsh scripts/trim_codes.tcl build/signoff/gumbal/spec/trim build/crossings
 
