@@ -94,7 +94,7 @@ The other targets are the following.
 | `make crossings` | the ac, noise, trim, startup and headroom benches at the six crossings of scripts/crossings.toml, outside CI |
 | `make trim-codes` | the chosen trim codes of the last sign-off run and of the crossings |
 
-`.ci/run` installs what CI needs and calls `make check`. Only pytest is taken from PyPI. On this machine `.ci/run` took 3 min 35 s of wall time on 8 cores, in a clean clone with an empty HOME.
+`.ci/run` installs what CI needs and calls `make check`. Only pytest is taken from PyPI. On this machine `.ci/run` took 4 min 25 s of wall time on 8 cores, in a clean clone with an empty HOME.
 
 ## 5. Tree
 
