@@ -3,12 +3,12 @@
 # ---------------------------------------------------------------------------
 
 CONFIG   := signoff/gumbal.toml
-BENCHES  := ac noise power tran stab startup headroom trim
+BENCHES  := ac noise power tran stab startup headroom trim model
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: all typical trim test check clean layout extract layout-png \
-        crossings trim-codes
+        crossings trim-codes noise-breakdown plots model-sweeps
 
 all: typical
 
@@ -73,6 +73,24 @@ crossings: extract
 # Chosen trim codes of the last sign-off run and of the crossings
 trim-codes:
 	@tclsh scripts/trim_codes.tcl build/signoff/gumbal/spec/trim build/crossings
+
+# ---------------------------------------------------------------------------
+# Datasheet records outside CI
+# ---------------------------------------------------------------------------
+# Noise shares by device group at typical, with the core extracted
+NOISE_RUN := build/signoff/datasheet.sim.noise_devices/spec/noise_devices/tt
+
+noise-breakdown: extract
+	signoff sim scripts/datasheet.toml noise_devices --corner tt --samples 0
+	tclsh scripts/noise_breakdown.tcl $(NOISE_RUN)
+
+# Plots of the last whole sign-off run (make check)
+plots:
+	$(PYTHON) scripts/plots.py
+
+# Model at every corner of the last whole sign-off run, with a fine power sweep
+model-sweeps:
+	tclsh model/sweeps.tcl
 
 # ---------------------------------------------------------------------------
 # Layout of the core

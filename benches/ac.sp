@@ -28,6 +28,11 @@ let s11_max  = vecmax(s11)
 echo "gain_min_db = $&gain_min"
 echo "s11_max_db = $&s11_max"
 
+* sweep for the plots
+set wr_singlescale
+set wr_vecnames
+wrdata ac_sweep.txt gain s11
+
 * Input resistance at 0.4 GHz from the simulated impedance (the 1 nF block
 * adds no real part), and the CG gate swing against RFIN at 2.45 GHz (point
 * 82 of the sweep)

@@ -91,6 +91,10 @@ save @m.xdut.xbias.xmcorep1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmcorep1
 save @m.xdut.xbias.xmcorep2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmcorep2.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xbias.xmcgp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmcgp.msky130_fd_pr__pfet_01v8[vdsat]
 
+* branch currents for the operating-point table
+save @m.xpcg.msky130_fd_pr__nfet_01v8[id] @m.xpcs.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsf.xmfp.msky130_fd_pr__nfet_01v8[id] vsup#branch
+
 tran 10n 6u uic
 let last = length(time) - 1
 
@@ -153,5 +157,15 @@ echo "smallest margin at $worst"
 echo "rfin_v = $&rfin_level"
 echo "margin_min_mv = $&margin_min_mv"
 echo "margin_cg_pfet_mv = $&margin_cg_pfet_mv"
+
+* operating point
+let i_cg_ma = @m.xpcg.msky130_fd_pr__nfet_01v8[id][last]*1e3
+let i_cs_ma = @m.xpcs.msky130_fd_pr__nfet_01v8[id][last]*1e3
+let i_sf_ma = @m.xdut.xsf.xmfp.msky130_fd_pr__nfet_01v8[id][last]*1e3
+let supply_mw = -vsup#branch[last]*@vsup[dc]*1e3
+echo "i_cg_ma = $&i_cg_ma"
+echo "i_cs_ma = $&i_cs_ma"
+echo "i_sf_ma = $&i_sf_ma"
+echo "supply_mw = $&supply_mw"
 .endc
 .end

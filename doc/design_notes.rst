@@ -5,7 +5,7 @@ Gumbal Design Notes
 1. Scope
 ========
 
-Each note below is a design failure met while the LNA was built, with its cause and the fix. Sections 2 and 3 cover the first cut, sections 4 to 7 revision 2 of the input stage. Figures are from the schematic at the corner named, from single bench runs, unless a sign-off run or the extracted core is named. Sections 5 to 7 name the run of each table.
+Each note below is a design failure met while the LNA was built, with its cause and the fix. Sections 2 and 3 cover the first cut, sections 4 to 7 revision 2 of the input stage, and section 8 the behavioural model. Figures are from the schematic at the corner named, from single bench runs, unless a sign-off run or the extracted core is named. Sections 5 to 7 name the run of each table.
 
 2. First cut failures and fixes
 ===============================
@@ -322,3 +322,28 @@ The ac, noise, trim, startup and headroom benches were run once at the six cross
      - 153, 701
 
 The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.77 and 5.74 dB) and at tt, 1.62 V, 85 C (4.88 and 5.67 dB), for the reasons of section 5. Both ff, 1.98 V, -20 C crossings choose code 15 (section 6). The smallest device margin is 116 mV (ss, 1.62 V, -20 C, low R and C). Every other row is met at every crossing.
+
+8. Model
+========
+
+The notes below were met while the behavioural model and its bench were built. Figures are from the model bench at tt with the core extracted, run by ``signoff sim signoff/gumbal.toml model`` or by model/bench.tcl on the same netlists.
+
+8.1 Complex pole pair on the OUTP path
+--------------------------------------
+
+A first fit of two poles and a zero over 0.3 to 6 GHz gave the OUTP path a complex pole pair near 4.4 GHz, which the model's drain and follower poles cannot hold, and a one-pole fit of the drain and of the follower apart left 4.4 degrees of phase error at 2.5 GHz. Below 0.4 GHz the follower coupling adds phase lead. The fit band is now 0.4 to 4.0 GHz, the poles come from the magnitude, the delay from the phase left after them, and a pair whose magnitude gives no two real poles is fitted as a double pole. On OUTP at tt, codes 0 to 5 take the double pole (4.74 to 4.77 GHz) and codes 6 to 15 two real poles. The gain error at 2.45 GHz is 0.0006 dB at tt and 0.014 dB at worst (ss_hot_rclow, code 0).
+
+8.2 Noise plot of a one-point analysis
+--------------------------------------
+
+The model bench runs .noise after sixteen AC analyses in one deck, and ``setplot noise1`` then failed, because ngspice numbers the plots on from the earlier analyses (noise16 here). With one frequency point no integrated-noise plot is made, so the spectral plot stays current. The bench now reads the current plot and checks that its name is "Noise Spectral Density Curves", as it checks each AC plot.
+
+8.3 Sweep script and Icarus's last line
+---------------------------------------
+
+The first ``make model-sweeps`` failed at every corner, because it took the last line of vvp's output as the testbench verdict, and Icarus prints a "$finish called" line after "tb: PASS". The script now looks for the PASS line among the others and still fails when it is missing.
+
+8.4 Planted fault on R_cg
+-------------------------
+
+tests/faults/rcg_units.patch draws and netlists R_cg with six units instead of seven, so LVS still passes. A first choice swapped the CS gate and CS cascode bias lines at the core instance, which dropped the CS-path gain at 2.45 GHz from 12.6 to -16.0 dB at tt. That failed the gain row at ff_hot_rclow (8.62 dB) but left the OUTN path with no low-pass response, so the model bench stopped instead of fitting it, and the fault did not move a model figure. R_cs with seventeen units instead of fifteen was tried next and left the trimmed imbalance at 0.87 dB at ff_hot_rclow, inside the row. With six R_cg units the trim search leaves 1.20 dB at ff_hot_rclow, so the imbalance row fails, and at tt the model's OUTP gain at code 8 moves from +3.854 to +4.464 (+1.27 dB), its drain pole from 4.58 to 3.67 GHz and its 1 dB point from -10.36 to -10.61 dBm.

@@ -20,7 +20,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - RFIN sits at a DC level inside the IP. A source with a DC path to ground draws about 11 mA and pushes the CG device and its sink into triode.
      - medium
      - RFIN is AC-coupled. The pin table says so, and every testbench places 1 nF between the 50 ohm source and the pad (benches/fixture.spice).
-     - Every bench. The RFIN level (0.45 V at tt, 0.36 to 0.50 V over the lock corners, from the headroom bench) is in the README pin table. A per-corner operating-point table waits for the datasheet.
+     - Every bench. The RFIN level (0.45 V at tt, 0.36 to 0.50 V over the lock corners, from the headroom bench) is in the README pin table, and the operating-point table of doc/datasheet.rst, section 7, gives it at each lock corner with the branch currents and margins.
    * - R2
      - The centre code sat off the balance point because the DC-block divider, the CS body effect and the followers were left out, so a mismatch sample could break the 1.0 dB row.
      - high
@@ -30,7 +30,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - With binary conductance branches the trim could not reach both +0.6 dB and -1.5 dB with steps of 0.35 dB or less, and a fixed CS replica let the current move with the code.
      - high
      - Seven fixed units and branches of 1, 2, 4 and 8 units of 34 ohm, contact heads included. The CS gate replica carries the code 8 network.
-     - Trim bench code table at tt: the largest step is 0.29 dB (code 0 to 1). The balance point is code 5, and codes 15 and 0 give +0.96 dB and -1.12 dB of CS-path gain about it, short of -1.5 dB, and code 8 sits three steps above it rather than one. Listed in signoff/pending (trim_range). A plot waits for the datasheet.
+     - Trim bench code table at tt: the largest step is 0.29 dB (code 0 to 1). The balance point is code 5, and codes 15 and 0 give +0.96 dB and -1.12 dB of CS-path gain about it, short of -1.5 dB, and code 8 sits three steps above it rather than one. Listed in signoff/pending (trim_range). Imbalance against code at each lock corner is plotted in doc/datasheet.rst, section 12 (doc/plot_trim.png).
    * - R4
      - The noise budget left out the followers, which give about 0.3 gamma in F - 1.
      - high
@@ -45,7 +45,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Headroom was budgeted at a benign corner, and the CG gate replica needed a saturated pfet above 1.4 V at 1.62 V.
      - high
      - The ss_hot_rclow corner runs in CI. Since revision 2 the CG gate comes from a replica whose pfet runs at a quarter of the mirror density, so its Vdsat stays near 0.09 V under a 1.45 V gate.
-     - The headroom and headroom_cg_pfet rows of signoff/gumbal.toml at every lock corner (108 mV and 175 mV at worst). A per-corner operating-point table waits for the datasheet.
+     - The headroom and headroom_cg_pfet rows of signoff/gumbal.toml at every lock corner (108 mV and 175 mV at worst), and the operating-point table of doc/datasheet.rst, section 7.
    * - R7
      - DC-coupled followers left their sinks with under 0.3 V at ss_cold.
      - high
@@ -116,4 +116,4 @@ The plan was reviewed before design work by working concrete cases through it. T
 2. Not covered yet
 ==================
 
-The operating-point tables of R1 and R6 and the trim plot of R3 wait for the datasheet.
+Every finding has a covering run. Those of R3 (trim range), R4 and R11 (noise at the hot corners) and R17 (RFIN against supply) show the finding still open, and signoff/pending lists them.

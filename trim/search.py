@@ -14,6 +14,7 @@ from pathlib import Path
 
 ROOT         = Path(__file__).resolve().parent.parent
 TOP          = ROOT / "lna" / "gumbal_lna.spice"
+FIXTURE      = ROOT / "benches" / "fixture.spice"
 FREQUENCY    = 2.45e9
 CENTRE_CODE  = 8
 ALL_CODES    = tuple(range(16))
@@ -39,59 +40,37 @@ Gumbal trim search
 .include {header}
 .include {netlist}
 .include {top}
+.include {fixture}
 
-* source and pad
-vsrc   src    0      dc 0 ac 1
-rsrc   src    pad    50
-cblock pad    rfin   1n
-cpad   rfin   0      100f
-
-xdut rfin outp outn ibias en trim3 trim2 trim1 trim0 vdd 0 gumbal_lna
-
-* output loads
-cloadp outp   0      200f
-cloadn outn   0      200f
-
-* bias reference
-iref   0      ibias  dc 20u
-rshunt ibias  0      1g
-
-* enable and trim word
-ven    enable 0      {{vdd}}
-ren    enable en     1k
-vtrim3 bit3   0      0
-rtrim3 bit3   trim3  1k
-vtrim2 bit2   0      0
-rtrim2 bit2   trim2  1k
-vtrim1 bit1   0      0
-rtrim1 bit1   trim1  1k
-vtrim0 bit0   0      0
-rtrim0 bit0   trim0  1k
-
-vsup   vdd    0      {{vdd}}
+Vsup   VDD    0      {{vdd}}
+Ven    ENABLE 0      {{vdd}}
+Ren    ENABLE EN     1k
+Vrf    PORT   0      dc 0 ac 1
+Rsrc   PORT   SOURCE 50
 
 .control
 set num_threads=1
-let supply = @vsup[dc]
+let supply = @Vsup[dc]
 
 * The loop uses alter only, so the mismatch drawn at parse time holds for
-* every code. A failed analysis leaves the previous plot current, which the
-* script catches from the plot name on each row.
+* every code. The fixture starts the trim sources at code 8, and each pass
+* sets all four of them. A failed analysis leaves the previous plot current,
+* which the script catches from the plot name on each row.
 foreach code {codes}
   let level = $code
   let bit3 = floor(level/8)
   let bit2 = floor(level/4) - 2*floor(level/8)
   let bit1 = floor(level/2) - 2*floor(level/4)
   let bit0 = level - 2*floor(level/2)
-  alter vtrim3 dc = bit3*supply
-  alter vtrim2 dc = bit2*supply
-  alter vtrim1 dc = bit1*supply
-  alter vtrim0 dc = bit0*supply
+  alter Vtrim3 dc = bit3*supply
+  alter Vtrim2 dc = bit2*supply
+  alter Vtrim1 dc = bit1*supply
+  alter Vtrim0 dc = bit0*supply
 
   ac lin 1 {frequency} {frequency}
 
-  let gain_p = v(outp)/v(rfin)
-  let gain_n = v(outn)/v(rfin)
+  let gain_p = v(OUTP)/v(RFIN)
+  let gain_n = v(OUTN)/v(RFIN)
   let gain_p_re = real(gain_p)
   let gain_p_im = imag(gain_p)
   let gain_n_re = real(gain_n)
@@ -129,6 +108,7 @@ def write_deck(folder, header, netlist, top, codes):
         header=header,
         netlist=netlist,
         top=top,
+        fixture=FIXTURE,
         codes=" ".join(str(code) for code in codes),
         frequency=f"{FREQUENCY:.6g}",
     )
@@ -245,7 +225,8 @@ def choose(results):
 
 
 def search(header, netlist, top, folder, codes, timeout):
-    for label, path in (("header", header), ("netlist", netlist), ("top level", top)):
+    for label, path in (("header", header), ("netlist", netlist), ("top level", top),
+                        ("fixture", FIXTURE)):
         if not path.is_file():
             raise SearchError(f"{label} file {path} not found")
 

@@ -49,7 +49,7 @@ A source with a DC path to ground would steal the CG current, so every testbench
 
 ## 3. Results
 
-The following figures come from `signoff run signoff/gumbal.toml` with gumbal_core extracted (Magic capacitance extraction, fingers merged and resistor contact heads added by `make extract`) and gumbal_bias and gumbal_sf as schematics. Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses at each corner, and the mismatch figures are the worst of 30 fixed-seed samples at tt. The last two rows are the project's own headroom rows.
+The following figures come from `signoff run signoff/gumbal.toml` with gumbal_core extracted (Magic capacitance extraction, fingers merged and resistor contact heads added by `make extract`) and gumbal_bias and gumbal_sf as schematics. The two model rows come from the behavioural model (model/gumbal_lna.sv) in Icarus, with its parameters fitted at the same corner from those netlists. Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses at each corner, and the mismatch figures are the worst of 30 fixed-seed samples at tt. The last two rows are the project's own headroom rows.
 
 | Row | Limit | tt | ss_cold | ss_hot_rclow | ff_hot_rclow | ff_hot_rchigh | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,13 +64,15 @@ The following figures come from `signoff run signoff/gumbal.toml` with gumbal_co
 | Imbalance, 30 samples, worst (dB) | at most 1.0 | 0.09 | | | | | met |
 | Phase error, 30 samples, worst (deg) | at most 10 | 1.20 | | | | | met |
 | Supply power (mW) | at most 24 | 22.40 | | | | | met |
+| Model against transistors, gain at 2.45 GHz (dB), model | at most 0.5 | 0.001 | 0.002 | 0.014 | 0.003 | 0.001 | met |
+| Input 1 dB compression at 900 MHz (dBm), model, stretch | at least -15 | -10.36 | -12.53 | -12.17 | -9.21 | -10.14 | met |
 | Transient gain from enable (dB) | at least 10 | 15.85 | 15.65 | 15.67 | 13.79 | 13.71 | met |
 | Lowest real part of port impedances (ohm) | at least 0 | 2.45 | 2.30 | 2.63 | 2.53 | 2.26 | met |
 | Start-up time (us) | at most 5 | 2.57 | 2.18 | 1.92 | 1.80 | 2.29 | met |
 | Smallest Vds - Vdsat (mV) | at least 100 | 161 | 121 | 108 | 157 | 172 | met |
 | CG gate replica pfet Vds - Vdsat (mV) | at least 150 | 475 | 358 | 175 | 247 | 294 | met |
 
-The noise rows miss their limits at the three hot corners, and signoff/pending lists both with these figures, the four recorded attempts and the blocking term (doc/design_notes.rst, section 5). The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, and a core gain of 14.9 to 17.3 dB at 2.45 GHz on ideal bias lines (benches/core.sp). The behavioural model is not built yet, so the model row is pending as well. `make check` prints the whole pending list. The drawn core is shown below (doc/gumbal_core_layout.png, 164.1 x 136.1 um).
+The noise rows miss their limits at the three hot corners, and signoff/pending lists both with these figures, the four recorded attempts and the blocking term (doc/design_notes.rst, section 5). The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, and a core gain of 14.9 to 17.3 dB at 2.45 GHz on ideal bias lines (benches/core.sp). The trim range and RFIN's supply dependence, two findings of the design review, also stay open there. `make check` prints the whole pending list. The datasheet, doc/datasheet.rst, gives the operating point per corner, the noise breakdown by device, the trim codes at every corner and crossing, the model and its fit, plots, and the changes from the reference design. The drawn core is shown below (doc/gumbal_core_layout.png, 164.1 x 136.1 um).
 
 ![gumbal_core layout](doc/gumbal_core_layout.png)
 
@@ -93,8 +95,11 @@ The other targets are the following.
 | `make trim` | the trim search at every lock corner and mismatch sample |
 | `make crossings` | the ac, noise, trim, startup and headroom benches at the six crossings of scripts/crossings.toml, outside CI |
 | `make trim-codes` | the chosen trim codes of the last sign-off run and of the crossings |
+| `make noise-breakdown` | the share of F - 1 of each device group at tt, with the core extracted |
+| `make plots` | redraws the doc/plot_*.png plots from the last whole sign-off run |
+| `make model-sweeps` | the model at every lock corner of the last sign-off run, with a 0.05 dB power sweep and the imbalance at every code |
 
-`.ci/run` installs what CI needs and calls `make check`. Only pytest is taken from PyPI. On this machine `.ci/run` took 4 min 25 s of wall time on 8 cores, in a clean clone with an empty HOME.
+`.ci/run` installs what CI needs and calls `make check`. Only pytest is taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model, and `make plots` also needs matplotlib, which CI does not use. On this machine `.ci/run` took 4 min 25 s of wall time on 8 cores, in a clean clone with an empty HOME.
 
 ## 5. Tree
 
@@ -106,7 +111,8 @@ The project is laid out as follows.
 | layout/ | the Magic script of the core and the script that writes its simulation netlist |
 | benches/ | ngspice testbenches (ac, noise, power, tran, stab, startup, headroom, core) and their shared fixture |
 | trim/ | the trim code search |
+| model/ | the real-number model, its self-checking testbench, the model bench that fits it and the sweep script |
 | signoff/ | sign-off configurations, locked limits copy and the pending list |
-| scripts/ | the results table of `make`, the crossings configuration, the trim code table and the layout picture |
-| doc/ | design review table, design notes and the layout picture |
-| tests/ | tests of the trim search, the headroom bench and the netlist script, their inputs in tests/cases/, planted faults in tests/faults/ |
+| scripts/ | the results table of `make`, the crossings and datasheet configurations, the trim code table, the noise breakdown, the plots and the layout picture |
+| doc/ | datasheet, design review table, design notes and the plots |
+| tests/ | tests of the trim search, the headroom bench, the netlist script, the model, the model bench and the noise breakdown, their inputs in tests/cases/, planted faults in tests/faults/ |
