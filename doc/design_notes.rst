@@ -248,6 +248,10 @@ The trim search chose the codes below in ``signoff run signoff/gumbal.toml`` wit
 
 The lowest code chosen is 2, so two codes stay spare below. Three lock corners (ss_hot_rclow, ff_hot_rclow, ff_hot_rchigh) and two crossings (ff, 1.98 V, -20 C, with low and with high R and C) choose code 15, the end of the range, so no code stays spare above, which the range needs. The imbalance row is still met there, with 0.56 dB at worst. At tt the balance point is code 5, and codes 15 and 0 give +0.96 dB and -1.12 dB of CS-path gain about it, short of the -1.5 dB that the range needs below. The largest step is 0.29 dB (code 0 to 1 at tt). The binary conductance trim has its large steps at the low codes, so its reach above code 8 is only 0.59 dB at tt and 0.43 dB at ff_hot_rclow, while that corner needs 0.80 dB. Placing code 8 higher would push the mismatch samples below code 0, so the range is listed in signoff/pending until the corner spread of the balance point is reduced.
 
+The budget of the range was recomputed from the sign-off run and the crossings with the core extracted. The code 8 imbalance runs from -0.55 dB (tt, 1.98 V, -20 C) to +1.09 dB (ff, 1.98 V, -20 C, low R and C), a corner spread of 1.64 dB in CS-path gain, and the 30 mismatch samples at tt spread it with a standard deviation of about 0.27 dB (samples that chose code 8 counted as balanced). With four standard deviations and a spare step at each end, the trim must span about 3.2 dB, against 2.1 dB from code 0 to code 15 at tt. A binary conductance trim scaled to 3.2 dB would take its first step to about 0.5 dB, over the 0.35 dB bound, because the step in dB grows as the conductance falls. A series trim, with switches shorting binary resistor segments, would keep the steps near 0.25 dB, but its unit segment would be under 0.5 ohm, far below the on-resistance of any switch that fits, so it was not drawn.
+
+One attempt on the spread itself was run by hand at tt, ss_hot_rclow and ff_hot_rclow with the core extracted: the CS replica mirror was raised from 36 to 40 units, for 11 percent more CS current. The code 8 imbalance moved from -0.39 to -0.59 dB at tt and only from +0.80 to +0.75 dB at ff_hot_rclow, where the CS runs near velocity saturation and its gm hardly follows the current, while at ss_hot_rclow the CS stack left saturation and codes 8, 12 and 15 gave 0.75, 0.70 and 0.73 dB, against 0.04 dB at code 15 before (only codes 0, 4, 8, 12 and 15 were run). The change was not kept. The spread comes from the CS running in strong inversion for its gm per unit of input capacitance, while the constant-gm core holds the CG, near weak inversion, at gm near 1/R. A CS at the CG's current density would track it, but would need about 700 um for the same gm, which the S11 row cannot carry. Meeting the range with 0.35 dB steps therefore needs a fifth trim bit or a change of the bias architecture, and the range stays pending.
+
 7. Crossings
 ============
 
