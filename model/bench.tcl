@@ -3,10 +3,8 @@
 # bench.tcl    Model bench: fit, Icarus run, gain error
 # ---------------------------------------------------------------------------
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-
 namespace eval bench {
-    variable root
+    variable root         [file normalize [file join [file dirname [info script]] ..]]
     variable codes        {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
     variable centre       8
     variable f_gain       2.45e9
@@ -26,7 +24,6 @@ namespace eval bench {
     variable drop_max_db  6.0
     variable pi           [expr {acos(-1.0)}]
 }
-set bench::root $root
 
 # ---------------------------------------------------------------------------
 # Complex numbers as {re im}
@@ -506,9 +503,9 @@ proc bench::gather {folder} {
             lappend negative [list $hn_re $hn_im]
             lappend input_gain [list $hin_re $hin_im]
         }
-        set index [lsearch -exact -real $frequencies $f_gain]
-        if {$index < 0} {
-            set index [nearest $frequencies $f_gain]
+        set index [nearest $frequencies $f_gain]
+        if {abs([lindex $frequencies $index] - $f_gain) > 1.0} {
+            error "ac_$code.txt has no point at $f_gain Hz"
         }
         set gain_p [lindex $positive $index]
         set gain_n [lindex $negative $index]
@@ -593,10 +590,11 @@ proc bench::window {rows} {
 
 proc bench::write_parameters {path fitted corner} {
     variable codes
+    variable rs
     set handle [open $path w]
     puts $handle "# gumbal_lna model parameters at corner $corner, written by model/bench.tcl"
     puts $handle [format "%-8s %.6g" nf_db   [dict get $fitted nf_db]]
-    puts $handle [format "%-8s %.6g" rs_ohm  50]
+    puts $handle [format "%-8s %.6g" rs_ohm  $rs]
     puts $handle [format "%-8s %.6g" h_in    [dict get $fitted h_in]]
     puts $handle [format "%-8s %.6g" x_sat_v [dict get $fitted x_sat]]
     foreach code $codes {
