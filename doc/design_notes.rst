@@ -150,7 +150,12 @@ With six fixed units of 34 ohm, the step from code 0 to 1 came to 0.37 dB at tt 
 4.14 Cascoded copy in the input-level replica
 ---------------------------------------------
 
-RFIN moves 44 mV at tt from 1.62 to 1.98 V, more than the 4.6 percent that the bias current moves, because the core CG sees its drain follow VDD through the cascode while the diode-connected copy in the replica does not. A cascode copy with its gate at VDD was placed on the replica's CG copy, so that both see the same drain voltage, and RFIN then moved 27 mV. At 1.98 V, however, that cascode copy has its drain at the CG gate (about 1.3 V) and its source near VDD less its Vgs, and it kept -17 mV above Vdsat at ff, 1.98 V, -20 C, high R and C and 18 mV at the same corner with low R and C. The change was taken back, and RFIN's supply dependence stays listed in signoff/pending (bias_supply). A later run by hand at tt with the core extracted split the 44 mV. From 1.62 to 1.98 V the constant-gm core copy moved from 9.44 to 9.91 uA (5.0 percent) and the replica pfet from 27.9 to 29.6 uA, which moved RFREF by 26 mV, and the CG's drain-induced threshold shift gave the remaining 18 mV. The core current moves because the nfet with the core resistor and the mirror pfet that feeds the diode side both see their drain-source voltage follow VDD, and a 2 mV threshold shift is 3 to 4 percent of the 55 mV across Rcore. Cascoding the core would take most of the 26 mV and leave the CG's 18 mV, and it was not tried.
+RFIN moves 44 mV at tt from 1.62 to 1.98 V, more than the 4.6 percent that the bias current moves, because the core CG sees its drain follow VDD through the cascode while the diode-connected copy in the replica does not. A cascode copy with its gate at VDD was placed on the replica's CG copy, so that both see the same drain voltage, and RFIN then moved 27 mV. At 1.98 V, however, that cascode copy has its drain at the CG gate (about 1.3 V) and its source near VDD less its Vgs, and it kept -17 mV above Vdsat at ff, 1.98 V, -20 C, high R and C and 18 mV at the same corner with low R and C. The change was taken back, and RFIN's supply dependence stays listed in signoff/pending (bias_supply). A later run by hand at tt with the core extracted split the 44 mV. From 1.62 to 1.98 V the constant-gm core copy moved from 9.44 to 9.91 uA (5.0 percent) and the replica pfet from 27.9 to 29.6 uA, which moved RFREF by 26 mV, and the CG's drain-induced threshold shift gave the remaining 18 mV. The core current moves because the nfet with the core resistor and the mirror pfet that feeds the diode side both see their drain-source voltage follow VDD, and a 2 mV threshold shift is 3 to 4 percent of the 55 mV across Rcore. Cascoding the core would take most of the 26 mV and leave the CG's 18 mV, which note 4.15 tried.
+
+4.15 Cascoded constant-gm core, not kept
+----------------------------------------
+
+The core nfets and their copy XMlown were put under nfet cascodes whose gate came from a pfet mirror of PBIAS into a diode and a resistor, so that their drains stayed near 0.25 V whatever VDD. The runs were made by hand and with ``signoff sim`` (headroom with ``--at vdd=1.62,1.98``, startup) with the core extracted, and one whole sign-off run. The core current then moved 0.9 percent at tt over the supply range, and RFIN moved 19 to 41 mV (26 mV at tt) against 38 to 58 mV, with the rest from the CG's drain-induced threshold shift. A cascode on the mirror pfet that feeds NBIAS as well held the core within 0.3 percent, but its gate needed more than the 0.43 V that PBIAS leaves at ss_cold and 1.62 V. Three failures followed. With the gate diode at the cascode's density, the supply ramp left the K-side nfets in triode and start-up took 5.8 to 9.9 us at the lock corners. A diode at ten times the density fixed that, but the 20 pF of gate on three L = 8 cascodes slowed start-up to 3.2 us at ss, 1.62 V, 85 C, high R and C. With L = 1 cascodes start-up came back to 1.8 to 2.5 us, but the core nfets and the K-side cascode share the 0.43 V under PBIAS, and no resistor value left both 100 mV at ss_cold and at ss, 1.62 V, -20 C, low R and C (98 mV for XMcore2 at ss_cold at the last value tried). The change was taken back. Making it work needs more room under PBIAS at 1.62 V, for example core pfets at a lower density, which changes every mirror of the bias cell.
 
 5. Revision 2 noise figure attempts
 ===================================
