@@ -609,7 +609,7 @@ proc bench::write_parameters {path fitted corner} {
 # ---------------------------------------------------------------------------
 # Model run in Icarus
 # ---------------------------------------------------------------------------
-proc bench::run_model {folder parameters source_gain} {
+proc bench::run_model {folder parameters source_gain args} {
     variable root
     set image [file join $folder gumbal_lna.vvp]
     set sources [list [file join $root model gumbal_lna.sv] [file join $root model gumbal_lna_tb.sv]]
@@ -620,7 +620,7 @@ proc bench::run_model {folder parameters source_gain} {
 
     set status [catch {
         exec vvp -n $image +gumbal_lna_params=$parameters \
-            +source_gain=[format %.6g $source_gain] 2>@1
+            +source_gain=[format %.6g $source_gain] {*}$args 2>@1
     } output]
     set handle [open [file join $folder model_tb.log] w]
     puts $handle $output

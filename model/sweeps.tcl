@@ -10,68 +10,53 @@
 # every code. A corner that fails is printed as failed, and the script then
 # exits non-zero after the others have run.
 
-set root    [file normalize [file join [file dirname [info script]] ..]]
-set runs    [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff gumbal spec model]}]
+source [file join [file dirname [info script]] bench.tcl]
+
+set runs    [expr {[llength $argv] ? [lindex $argv 0]
+                   : [file join $bench::root build signoff gumbal spec model]}]
 set corners {tt ss_cold ss_hot_rclow ff_hot_rclow ff_hot_rchigh}
 set step_db 0.05
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # ---------------------------------------------------------------------------
 # One corner
 # ---------------------------------------------------------------------------
-proc sweep {image folder step_db} {
+# The testbench's gain, p1db and PASS lines are checked as in the model
+# bench; the imbalance lines are read here.
+proc sweep {folder output_folder step_db} {
     set parameters [file join $folder gumbal_lna.par]
     set log [file join $folder command.log]
     foreach path [list $parameters $log] {
         if {![file exists $path]} { error "[file tail $path] not found in $folder" }
     }
-    if {![regexp -line {^source_gain = (\S+)$} [read_text $log] -> source_gain]
+    if {![regexp -line {^source_gain = (\S+)$} [bench::read_file $log] -> source_gain]
         || ![string is double -strict $source_gain]} {
         error "no source_gain in [file tail $log]"
     }
 
-    set output [exec vvp -n $image +gumbal_lna_params=$parameters \
-        +source_gain=$source_gain +sweep_step_db=$step_db 2>@1]
+    file mkdir $output_folder
+    set output [bench::run_model $output_folder $parameters $source_gain +sweep_step_db=$step_db]
+    lassign [bench::parse_model $output] gains p1db
     set imbalance {}
-    set p1db ""
     foreach line [split $output "\n"] {
         if {[regexp {^imbalance code (\d+) = (\S+) dB$} $line -> code value]} {
             if {$code != [llength $imbalance] || ![string is double -strict $value]} {
                 error "cannot read '$line'"
             }
             lappend imbalance $value
-        } elseif {[regexp {^p1db = (\S+) dBm$} $line -> value]} {
-            set p1db $value
         }
     }
-    if {[llength $imbalance] != 16 || $p1db eq "" || [lsearch -exact [split $output "\n"] "tb: PASS"] < 0} {
-        error "incomplete testbench output"
-    }
+    if {[llength $imbalance] != 16} { error "[llength $imbalance] imbalance lines, not 16" }
     list $p1db $imbalance
 }
 
 # ---------------------------------------------------------------------------
 # Every corner
 # ---------------------------------------------------------------------------
-set build [file join $root build model]
-file mkdir $build
-set image [file join $build gumbal_lna_sweeps.vvp]
-if {[catch {exec iverilog -g2012 -Wall -o $image [file join $root model gumbal_lna.sv] \
-        [file join $root model gumbal_lna_tb.sv] 2>@1} messages] || [string trim $messages] ne ""} {
-    puts stderr "model sweeps: iverilog: $messages"
-    exit 1
-}
-
 set failed 0
 puts [format "%-14s %10s  %s" Corner "P1dB (dBm)" "Imbalance at codes 0 to 15 (dB, OUTP over OUTN)"]
 foreach corner $corners {
-    if {[catch {sweep $image [file join $runs $corner] $step_db} result]} {
+    set output_folder [file join $bench::root build model $corner]
+    if {[catch {sweep [file join $runs $corner] $output_folder $step_db} result]} {
         puts [format "%-14s failed: %s" $corner $result]
         set failed 1
         continue
