@@ -53,7 +53,7 @@ check: test extract
 # ---------------------------------------------------------------------------
 CROSSINGS         := ss_hot_rchigh ff_cold_rclow ff_cold_rchigh ss_cold_rclow \
                      tt_hot_low tt_cold_high
-CROSSING_BENCHES  := ac noise trim startup headroom
+CROSSING_BENCHES  := ac noise trim startup headroom model
 
 # A missed row stops nothing, so that every crossing is recorded. The target
 # still fails at the end when any run did.

@@ -398,7 +398,7 @@ The compression point is met at every corner. The typical noise figure misses it
 
 Both noise rows are missed at the three hot lock corners, and signoff/pending carries them. The best figures are the X figures of section 6.1, from the fourth recorded attempt on revision 2 of the input stage (doc/design_notes.rst, section 5). The blocking term is the CS device, which gives 0.76 of F - 1 at tt and 0.9 GHz against 0.45 budgeted (section 8). At 85 C the device noise rises by about 1.2 times while the source stays at 290 K. The CS transconductance cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh and more current breaks the CS headroom at ss_hot_rclow. Closing the rows needs a change of architecture or of the power and input-capacitance budgets.
 
-Two findings of the design review also stay open in signoff/pending, although every row that they bear on is met. The trim search chooses code 15, the end of the range, at three lock corners and at two crossings, and spans -1.12 dB below the balance point at tt against -1.5 dB (section 9). RFIN moves 38 to 58 mV from 1.62 to 1.98 V (doc/design_review.rst, R17).
+Two findings of the design review also stay open in signoff/pending, although every row that they bear on is met. The trim search chooses code 15, the end of the range, at three lock corners and at two crossings, and spans -1.12 dB below the balance point at tt against -1.5 dB (section 9). RFIN moves 38 to 58 mV from 1.62 to 1.98 V, and three recorded attempts to hold it were not kept (doc/design_review.rst, R17).
 
 7. Operating point
 ==================
@@ -650,6 +650,44 @@ The figures below come from the model bench in ``signoff run signoff/gumbal.toml
 
 The 1 dB points agree with the 0.25 dB sweeps of section 10.3 within 0.01 dB, and the model's imbalance at code 8 lies within 0.02 dB of the trim search's untrimmed figures of section 6.1. The run took 9 min 10 s on one core.
 
+10.5 Model at the crossings
+---------------------------
+
+``make crossings`` also runs the model bench at the six crossings of the specification's ranges, on the netlists with the core extracted (mark M, fitted from X). The model's gain stays within 0.011 dB of the transistors at every code, and the 1 dB point stays above the -15 dBm stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 18
+
+   * - Crossing
+     - gain_err_db (dB)
+     - p1db_dbm (dBm)
+     - Transistor gain drop at -10 dBm (dB)
+   * - ss, 1.62 V, 85 C, high R and C
+     - 0.0042
+     - -13.30
+     - 2.18
+   * - ff, 1.98 V, -20 C, low R and C
+     - 0.0003
+     - -10.06
+     - 1.25
+   * - ff, 1.98 V, -20 C, high R and C
+     - 0.0001
+     - -10.47
+     - 1.34
+   * - ss, 1.62 V, -20 C, low R and C
+     - 0.0105
+     - -11.59
+     - 1.67
+   * - tt, 1.62 V, 85 C
+     - 0.0031
+     - -12.00
+     - 1.69
+   * - tt, 1.98 V, -20 C
+     - 0.0004
+     - -10.45
+     - 1.30
+
 11. Logic
 =========
 
@@ -744,7 +782,7 @@ The runs that made the figures of this datasheet are the following.
    * - ``make noise-breakdown``
      - section 8
    * - ``make crossings``, then ``make trim-codes``
-     - section 9 (crossings)
+     - sections 9 (crossings) and 10.5
    * - ``tclsh model/sweeps.tcl build/signoff/gumbal.sim.model/spec/model``
      - section 10.4
    * - ``signoff run signoff/gumbal_core.toml``

@@ -157,6 +157,15 @@ RFIN moves 44 mV at tt from 1.62 to 1.98 V, more than the 4.6 percent that the b
 
 The core nfets and their copy XMlown were put under nfet cascodes whose gate came from a pfet mirror of PBIAS into a diode and a resistor, so that their drains stayed near 0.25 V whatever VDD. The runs were made by hand and with ``signoff sim`` (headroom with ``--at vdd=1.62,1.98``, startup) with the core extracted, and one whole sign-off run. The core current then moved 0.9 percent at tt over the supply range, and RFIN moved 19 to 41 mV (26 mV at tt) against 38 to 58 mV, with the rest from the CG's drain-induced threshold shift. A cascode on the mirror pfet that feeds NBIAS as well held the core within 0.3 percent, but its gate needed more than the 0.43 V that PBIAS leaves at ss_cold and 1.62 V. Three failures followed. With the gate diode at the cascode's density, the supply ramp left the K-side nfets in triode and start-up took 5.8 to 9.9 us at the lock corners. A diode at ten times the density fixed that, but the 20 pF of gate on three L = 8 cascodes slowed start-up to 3.2 us at ss, 1.62 V, 85 C, high R and C. With L = 1 cascodes start-up came back to 1.8 to 2.5 us, but the core nfets and the K-side cascode share the 0.43 V under PBIAS, and no resistor value left both 100 mV at ss_cold and at ss, 1.62 V, -20 C, low R and C (98 mV for XMcore2 at ss_cold at the last value tried). The change was taken back. Making it work needs more room under PBIAS at 1.62 V, for example core pfets at a lower density, which changes every mirror of the bias cell.
 
+4.16 Supply dependence of the replica chain
+-------------------------------------------
+
+The split of note 4.14 was refined by hand at tt with ``signoff sim ... headroom --at vdd=1.62,1.98`` (core extracted) and the branch currents of the bias cell printed. From 1.62 to 1.98 V the core's diode side moved 3.0 percent and its resistor side 2.6 percent, the copy XMlown 5.0 percent, because its drain follows VDD through PBLOW, and the replica pfet XMcgp 5.8 percent. Of the 26 mV on RFREF, the core therefore gives about 13 mV, XMlown's own drain about 9 mV and XMcgp about 4 mV. Longer devices did not help. Core pfets at L = 8 um moved RFREF 34 mV, and core nfets with XMlown at L = 16 um moved it 38 mV.
+
+A cascode on XMlown alone, with its gate on CASREF, was the third attempt. At 20 um and L = 1 um it put XMlown's drain at 0.44 to 0.48 V, but PBLOW is only 0.50 V at ss_cold and 1.62 V, which left the cascode 6 mV above Vdsat. At 1 um and L = 2 um the drain came down to 0.18 V, RFREF then moved 18 mV and RFIN 35 mV at tt, but the smallest margin at 1.62 V fell to 54 mV at tt, 40 mV at ss_cold, 56 mV at ff_hot_rclow and 11 mV at ss_hot_rclow, against 100 mV. The change was not kept.
+
+Every remedy that takes most of the 44 mV cascodes the core and its copies, and needs room under PBIAS and PBLOW at 1.62 V. With every mirror pfet on PBIAS at four times its width, PBIAS at ss_cold rose only from 0.43 to 0.50 V. The same mirrors as pfet_01v8_lvt put it at 0.88 V, but the plan keeps pfet_01v8 in the bias mirrors. The CG's own 18 mV would stay with either, because the replica's CG copy cannot share the CG's drain voltage at 1.98 V (note 4.14). RFIN's supply dependence stays listed in signoff/pending (bias_supply) after three recorded attempts (notes 4.14 to 4.16).
+
 5. Revision 2 noise figure attempts
 ===================================
 
@@ -330,7 +339,7 @@ The ac, noise, trim, startup and headroom benches were run once at the six cross
      - 2.59
      - 153, 701
 
-The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.77 and 5.74 dB) and at tt, 1.62 V, 85 C (4.88 and 5.67 dB), for the reasons of section 5. Both ff, 1.98 V, -20 C crossings choose code 15 (section 6). The smallest device margin is 116 mV (ss, 1.62 V, -20 C, low R and C). Every other row is met at every crossing.
+The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.77 and 5.74 dB) and at tt, 1.62 V, 85 C (4.88 and 5.67 dB), for the reasons of section 5. Both ff, 1.98 V, -20 C crossings choose code 15 (section 6). The smallest device margin is 116 mV (ss, 1.62 V, -20 C, low R and C). Every other row is met at every crossing. A later run of ``make crossings`` on the same circuit, with the model bench added to it, repeated every figure of the table to the printed digits, and the model's figures at the crossings are in the datasheet, section 10.5.
 
 8. Model
 ========

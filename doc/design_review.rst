@@ -106,7 +106,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - A pfet source in series with a self-biased sink copy sets one current twice, and RFIN moves by about 0.3 V with VDD.
      - high
      - The CG gate replica branch has one current-setting element, its pfet. A one-finger CG copy stands on a resistor of 43.5 (R_sink + 213 ohm), so RFIN follows the bias current and not the ratio of two output resistances. Every mirror pfet is L = 2 um and the constant-gm nfets L = 8 um (doc/design_notes.rst, 4.7). No amplifier is in any bias loop, so no loop-gain bench is needed.
-     - rfin_v from the headroom bench with ``--at vdd=1.62,1.98``: 0.425 and 0.469 V at tt, 0.357 and 0.395 V at ss_cold, 0.504 and 0.561 V at ff_hot_rclow. The supply current at tt moves 4.6 percent over the same range (12.15 to 12.71 mA, power bench). The rest of the 38 to 58 mV is taken to be the CG's drain-induced threshold shift, because its drain follows VDD through the cascode, but that split was not simulated apart. The margins hold at both ends (121 mV at worst). Listed in signoff/pending (bias_supply).
+     - rfin_v from the headroom bench with ``--at vdd=1.62,1.98``: 0.425 and 0.469 V at tt, 0.357 and 0.395 V at ss_cold, 0.504 and 0.561 V at ff_hot_rclow. The supply current at tt moves 4.6 percent over the same range (12.15 to 12.71 mA, power bench). Of the 44 mV at tt, runs by hand with the bias cell's branch currents printed gave about 13 mV to the constant-gm core, 9 mV to its copy XMlown, 4 mV to the replica pfet and 18 mV to the CG's drain-induced threshold shift, because the CG's drain follows VDD through the cascode (doc/design_notes.rst, 4.14 and 4.16). The margins hold at both ends (121 mV at worst). Listed in signoff/pending (bias_supply).
    * - R18
      - A 280 ohm sink resistor needs RFIN at 0.63 to 0.67 V at ss_hot_rclow, and R_cg of 450 ohm needs 1.63 V of stack.
      - high

@@ -93,13 +93,13 @@ The other targets are the following.
 | `make extract` | extracts the core with `signoff extract` and writes the simulation netlist that signoff/gumbal.toml uses (layout/extracted.tcl merges the fingers and adds the resistor contact heads) |
 | `make layout-png` | redraws doc/gumbal_core_layout.png |
 | `make trim` | the trim search at every lock corner and mismatch sample |
-| `make crossings` | the ac, noise, trim, startup and headroom benches at the six crossings of scripts/crossings.toml, outside CI |
+| `make crossings` | the ac, noise, trim, startup, headroom and model benches at the six crossings of scripts/crossings.toml, outside CI |
 | `make trim-codes` | the chosen trim codes of the last sign-off run and of the crossings |
 | `make noise-breakdown` | the share of F - 1 of each device group at tt, with the core extracted |
 | `make plots` | redraws the doc/plot_*.png plots from the last whole sign-off run |
 | `make model-sweeps` | the model at every lock corner of the last sign-off run, with a 0.05 dB power sweep and the imbalance at every code |
 
-`.ci/run` installs what CI needs and calls `make check`. Only pytest is taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model, and `make plots` also needs matplotlib, which CI does not use. On this machine `.ci/run` took 5 min 32 s of wall time on 8 cores, in a clean clone with an empty HOME.
+`.ci/run` installs what CI needs and calls `make check`. Only pytest and matplotlib (for the tests of `make plots`) are taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model. On this machine `.ci/run` took 5 min 32 s of wall time on 8 cores, in a clean clone with an empty HOME.
 
 ## 5. Tree
 
@@ -115,4 +115,4 @@ The project is laid out as follows.
 | signoff/ | sign-off configurations, locked limits copy and the pending list |
 | scripts/ | the results table of `make`, the crossings and datasheet configurations, the trim code table, the noise breakdown, the plots and the layout picture |
 | doc/ | datasheet, design review table, design notes and the plots |
-| tests/ | tests of the trim search, the headroom bench, the netlist script, the model, the model bench and the noise breakdown, their inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the trim search, the headroom bench, the netlist script, the model, the model bench, the noise breakdown and the plots, their inputs in tests/cases/, planted faults in tests/faults/ |
