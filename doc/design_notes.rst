@@ -150,7 +150,7 @@ With six fixed units of 34 ohm, the step from code 0 to 1 came to 0.37 dB at tt 
 4.14 Cascoded copy in the input-level replica
 ---------------------------------------------
 
-RFIN moves 44 mV at tt from 1.62 to 1.98 V, more than the 4.6 percent that the bias current moves, because the core CG sees its drain follow VDD through the cascode while the diode-connected copy in the replica does not. A cascode copy with its gate at VDD was placed on the replica's CG copy, so that both see the same drain voltage, and RFIN then moved 27 mV. At 1.98 V, however, that cascode copy has its drain at the CG gate (about 1.3 V) and its source near VDD less its Vgs, and it kept -17 mV above Vdsat at ff, 1.98 V, -20 C, high R and C and 18 mV at the same corner with low R and C. The change was taken back, and RFIN's supply dependence stays listed in signoff/pending (bias_supply). A later run by hand at tt with the core extracted split the 44 mV. From 1.62 to 1.98 V the constant-gm core copy moved from 9.44 to 9.91 uA (5.0 percent) and the replica pfet from 27.9 to 29.6 uA, which moved RFREF by 26 mV, and the CG's drain-induced threshold shift gave the remaining 18 mV. The core current moves because the nfet with the core resistor and the mirror pfet that feeds the diode side both see their drain-source voltage follow VDD, and a 2 mV threshold shift is 3 to 4 percent of the 55 mV across Rcore. Cascoding the core would take most of the 26 mV and leave the CG's 18 mV, which note 4.15 tried.
+RFIN moves 44 mV at tt from 1.62 to 1.98 V, more than the 4.6 percent that the bias current moves, because the core CG sees its drain follow VDD through the cascode while the diode-connected copy in the replica does not. A cascode copy with its gate at VDD was placed on the replica's CG copy, so that both see the same drain voltage, and RFIN then moved 27 mV. At 1.98 V, however, that cascode copy has its drain at the CG gate (about 1.3 V) and its source near VDD less its Vgs, and it kept -17 mV above Vdsat at ff, 1.98 V, -20 C, high R and C and 18 mV at the same corner with low R and C. The change was taken back, and RFIN's supply dependence stays listed in signoff/pending (bias_supply). A later run by hand at tt with the core extracted split the 44 mV. From 1.62 to 1.98 V the constant-gm core copy moved from 9.44 to 9.91 uA (5.0 percent) and the replica pfet from 27.9 to 29.6 uA, which moved RFREF by 26 mV, and the CG's drain-induced threshold shift gave the remaining 18 mV. Part of that 5.0 percent comes from the core itself, whose resistor-side nfets see their drain-source voltage follow VDD, where a 2 mV threshold shift is 3 to 4 percent of the 55 mV across Rcore, and part from the copy's own drain (note 4.16). Cascoding the core would take most of the 26 mV and leave the CG's 18 mV, which note 4.15 tried.
 
 4.15 Cascoded constant-gm core, not kept
 ----------------------------------------
