@@ -68,10 +68,10 @@ module gumbal_lna #(
     // -----------------------------------------------------------------------
     // Parameter file reader
     // -----------------------------------------------------------------------
-    string  file_name;
-    string  line;
-    integer line_number;
-    integer cursor;
+    string     file_name;
+    string     line;
+    integer    line_number;
+    integer    cursor;
     bit [3:0]  scalar_seen;
     bit [15:0] row_seen;
 
@@ -82,93 +82,56 @@ module gumbal_lna #(
             $fatal(1, "gumbal_lna: %s: %s", file_name, reason);
     endtask
 
-    // Space, tab, line feed and carriage return, by code because Icarus
-    // reads "\r" in a literal as a plain r
-    function automatic bit is_blank(input byte character);
-        return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
-    endfunction
-
-    function automatic bit is_digit(input byte character);
-        return character >= "0" && character <= "9";
-    endfunction
-
-    task automatic next_token(output string token);
-        integer first;
-        while (cursor < line.len() && is_blank(line[cursor]))
-            cursor = cursor + 1;
-        first = cursor;
-        while (cursor < line.len() && !is_blank(line[cursor]))
-            cursor = cursor + 1;
-        if (cursor > first)
-            token = line.substr(first, cursor - 1);
-        else
-            token = "";
+    // $sscanf does not tell how far it read, so the word is looked up again
+    // in the line to move the cursor past it.
+    task automatic next_word(output string word);
+        if ($sscanf(line.substr(cursor, line.len() - 1), "%s", word) != 1)
+            word = "";
+        while (word != "" && line.substr(cursor, cursor + word.len() - 1) != word)
+            cursor++;
+        cursor += word.len();
     endtask
 
-    // Decimal with optional sign, fraction and exponent, and nothing else
-    function automatic bit is_number(input string text);
-        integer position, digits;
-        position = 0;
-        digits   = 0;
-        if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-            position = position + 1;
-        while (position < text.len() && is_digit(text[position])) begin
-            position = position + 1;
-            digits   = digits + 1;
-        end
-        if (position < text.len() && text[position] == ".") begin
-            position = position + 1;
-            while (position < text.len() && is_digit(text[position])) begin
-                position = position + 1;
-                digits   = digits + 1;
-            end
-        end
-        if (digits == 0)
-            return 0;
-        if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
-            position = position + 1;
-            if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-                position = position + 1;
-            digits = 0;
-            while (position < text.len() && is_digit(text[position])) begin
-                position = position + 1;
-                digits   = digits + 1;
-            end
-            if (digits == 0)
-                return 0;
-        end
-        return position == text.len();
+    // Icarus scans a number with no digit ahead of its exponent (".", "-.e3")
+    // as zero, so such text is refused here.
+    function automatic bit has_mantissa(input string text);
+        for (int index = 0; index < text.len() && text[index] != "e" && text[index] != "E"; index++)
+            if (text[index] >= "0" && text[index] <= "9")
+                return 1;
+        return 0;
     endfunction
 
     task automatic read_value(input string name, output real value);
-        string token;
-        next_token(token);
-        if (token.len() == 0)
+        string text, rest;
+        next_word(text);
+        if (text == "")
             reject($sformatf("no value for %s", name));
-        if (!is_number(token))
-            reject($sformatf("cannot parse value '%s' of %s", token, name));
-        value = token.atoreal();
+        if ($sscanf(text, "%f%s", value, rest) != 1 || !has_mantissa(text))
+            reject($sformatf("cannot parse value '%s' of %s", text, name));
         if (value - value != 0.0)
-            reject($sformatf("value '%s' of %s is not a finite number", token, name));
+            reject($sformatf("value '%s' of %s is not a finite number", text, name));
     endtask
 
     task automatic read_scalar(input string name);
-        string token;
-        real   value;
+        string  extra;
+        real    value;
         integer index;
-        index = (name == "nf_db")  ? 0 :
-                (name == "rs_ohm") ? 1 :
-                (name == "h_in")   ? 2 :
+
+        index = (name == "nf_db")   ? 0 :
+                (name == "rs_ohm")  ? 1 :
+                (name == "h_in")    ? 2 :
                 (name == "x_sat_v") ? 3 : -1;
         if (index < 0)
             reject($sformatf("unknown name '%s'", name));
         if (scalar_seen[index])
             reject($sformatf("%s is given twice", name));
         scalar_seen[index] = 1'b1;
+
         read_value(name, value);
-        next_token(token);
-        if (token.len() != 0)
-            reject($sformatf("cannot parse '%s' after %s", token, name));
+        next_word(extra);
+        if (extra != "")
+            reject($sformatf("cannot parse '%s' after %s", extra, name));
+
         case (index)
             0: nf_db   = value;
             1: rs_ohm  = value;
@@ -178,17 +141,17 @@ module gumbal_lna #(
     endtask
 
     task automatic read_row;
-        string  token;
-        string  key;
-        real    value;
-        integer code, index;
+        string    text, rest, key;
+        real      value;
+        integer   code, index;
         bit [7:0] key_seen;
 
-        next_token(token);
-        if (token.len() == 0 || token.len() > 2 || !is_digit(token[0])
-                || (token.len() == 2 && !is_digit(token[1])))
-            reject($sformatf("cannot parse code number '%s'", token));
-        code = token.atoi();
+        // Icarus %d also takes x, z and underscores, so the code must print
+        // back as the text it came from, with or without a leading zero.
+        next_word(text);
+        if ($sscanf(text, "%d%s", code, rest) != 1 || $isunknown(code) || code < 0
+                || (text != $sformatf("%0d", code) && text != $sformatf("%02d", code)))
+            reject($sformatf("cannot parse code number '%s'", text));
         if (code > 15)
             reject($sformatf("code %0d is out of range", code));
         if (row_seen[code])
@@ -196,8 +159,8 @@ module gumbal_lna #(
         row_seen[code] = 1'b1;
 
         key_seen = 8'b0;
-        next_token(key);
-        while (key.len() != 0) begin
+        next_word(key);
+        while (key != "") begin
             index = (key == "a_p")   ? 0 :
                     (key == "fd_p")  ? 1 :
                     (key == "ff_p")  ? 2 :
@@ -211,6 +174,7 @@ module gumbal_lna #(
             if (key_seen[index])
                 reject($sformatf("%s is given twice in code %0d", key, code));
             key_seen[index] = 1'b1;
+
             read_value(key, value);
             case (index)
                 0: a_p[code]   = value;
@@ -222,7 +186,7 @@ module gumbal_lna #(
                 6: ff_n[code]  = value;
                 7: tau_n[code] = value;
             endcase
-            next_token(key);
+            next_word(key);
         end
         if (key_seen != 8'hff)
             reject($sformatf("code %0d lacks one of a_p fd_p ff_p tau_p a_n fd_n ff_n tau_n", code));
@@ -242,14 +206,12 @@ module gumbal_lna #(
         scalar_seen = 4'b0;
         row_seen    = 16'b0;
         while ($fgets(line, fd) > 0) begin
-            line_number = line_number + 1;
+            line_number++;
             cursor = 0;
-            next_token(name);
-            if (name.len() == 0 || name[0] == "#")
-                continue;
+            next_word(name);
             if (name == "code")
                 read_row();
-            else
+            else if (name != "" && name[0] != "#")
                 read_scalar(name);
         end
         $fclose(fd);
