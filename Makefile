@@ -8,14 +8,16 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: all typical trim test check clean layout extract layout-png \
-        crossings trim-codes noise-breakdown plots model-sweeps
+        crossings trim-codes noise-breakdown cs-noise plots model-sweeps
 
 all: typical
 
 # ---------------------------------------------------------------------------
 # Typical corner
 # ---------------------------------------------------------------------------
-typical:
+# The benches simulate the extracted core, so it is drawn and extracted
+# first.
+typical: extract
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -25,7 +27,7 @@ typical:
 # ---------------------------------------------------------------------------
 # Trim search at every corner and mismatch sample
 # ---------------------------------------------------------------------------
-trim:
+trim: extract
 	signoff sim $(CONFIG) trim
 
 # ---------------------------------------------------------------------------
@@ -83,6 +85,10 @@ NOISE_RUN := build/signoff/datasheet.sim.noise_devices/spec/noise_devices/tt
 noise-breakdown: extract
 	signoff sim scripts/datasheet.toml noise_devices --corner tt --samples 0
 	tclsh scripts/noise_breakdown.tcl $(NOISE_RUN)
+
+# Drain noise factor of the CS device at tt, 27 and 85 C
+cs-noise:
+	PDK_ROOT=$(PDK_ROOT) tclsh scripts/cs_noise.tcl
 
 # Plots of the last whole sign-off run (make check)
 plots:

@@ -50,8 +50,8 @@ XPcs    cs_d cs_g cs_s 0 sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
 Ecas_d  cas_d  0 xdut.csout         0 1
 Ecas_g  cas_g  0 xdut.casbias       0 1
 Ecas_s  cas_s  0 xdut.xcore.cassrc  0 1
-XPcas   cas_d cas_g cas_s 0 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
-+       ad=34.8 as=36.25 pd=253.92 ps=264.5
+XPcas   cas_d cas_g cas_s 0 sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
++       ad=46.4 as=47.85 pd=338.56 ps=349.14
 
 .control
 set num_threads=1
@@ -95,77 +95,114 @@ save @m.xdut.xbias.xmcgp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmcgp.msky1
 save @m.xpcg.msky130_fd_pr__nfet_01v8[id] @m.xpcs.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xsf.xmfp.msky130_fd_pr__nfet_01v8[id] vsup#branch
 
-tran 10n 6u uic
-let last = length(time) - 1
-
-* margins, pfets by magnitude
-let m_xpcg = @m.xpcg.msky130_fd_pr__nfet_01v8[vds][last] - @m.xpcg.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xpcgc = @m.xpcgc.msky130_fd_pr__nfet_01v8[vds][last] - @m.xpcgc.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xpsink = @m.xpsink.msky130_fd_pr__nfet_01v8[vds][last] - @m.xpsink.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xpcs = @m.xpcs.msky130_fd_pr__nfet_01v8[vds][last] - @m.xpcs.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xpcas = @m.xpcas.msky130_fd_pr__nfet_01v8[vds][last] - @m.xpcas.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmfp = @m.xdut.xsf.xmfp.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xsf.xmfp.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmfn = @m.xdut.xsf.xmfn.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xsf.xmfn.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmsp = @m.xdut.xsf.xmsp.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xsf.xmsp.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmsn = @m.xdut.xsf.xmsn.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xsf.xmsn.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmsinkr = @m.xdut.xbias.xmsinkr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmsinkr.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmcgr = @m.xdut.xbias.xmcgr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcgr.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmcsc = @m.xdut.xbias.xmcsc.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcsc.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmcsr = @m.xdut.xbias.xmcsr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcsr.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmcasr = @m.xdut.xbias.xmcasr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcasr.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmsfr = @m.xdut.xbias.xmsfr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmsfr.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmibd = @m.xdut.xbias.xmibd.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmibd.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmibm = @m.xdut.xbias.xmibm.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmibm.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmlown = @m.xdut.xbias.xmlown.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmlown.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmcore1 = @m.xdut.xbias.xmcore1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcore1.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmcore2 = @m.xdut.xbias.xmcore2.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcore2.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmcore3 = @m.xdut.xbias.xmcore3.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcore3.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmcore4 = @m.xdut.xbias.xmcore4.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcore4.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmcore5 = @m.xdut.xbias.xmcore5.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcore5.msky130_fd_pr__nfet_01v8[vdsat][last]
-let m_xmsinkp = abs(@m.xdut.xbias.xmsinkp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmsinkp.msky130_fd_pr__pfet_01v8[vdsat][last])
-let m_xmcsp = abs(@m.xdut.xbias.xmcsp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmcsp.msky130_fd_pr__pfet_01v8[vdsat][last])
-let m_xmcasp = abs(@m.xdut.xbias.xmcasp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmcasp.msky130_fd_pr__pfet_01v8[vdsat][last])
-let m_xmsfp = abs(@m.xdut.xbias.xmsfp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmsfp.msky130_fd_pr__pfet_01v8[vdsat][last])
-let m_xmsfpd = abs(@m.xdut.xbias.xmsfpd.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmsfpd.msky130_fd_pr__pfet_01v8[vdsat][last])
-let m_xmlowp = abs(@m.xdut.xbias.xmlowp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmlowp.msky130_fd_pr__pfet_01v8[vdsat][last])
-let m_xmcorep1 = abs(@m.xdut.xbias.xmcorep1.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmcorep1.msky130_fd_pr__pfet_01v8[vdsat][last])
-let m_xmcorep2 = abs(@m.xdut.xbias.xmcorep2.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmcorep2.msky130_fd_pr__pfet_01v8[vdsat][last])
-let m_xmcgp = abs(@m.xdut.xbias.xmcgp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmcgp.msky130_fd_pr__pfet_01v8[vdsat][last])
-
-* smallest margin
-let margin_min = 10
+* One pass a trim code, each from enable. Code 8 gives the operating point.
+* Codes 0 and 15 hold the largest and the smallest degeneration, so the CS
+* stack and its replica are read at both ends of the range.
+set margin_min = 10
+set pfet_min = 10
 set worst = none
-foreach name m_xpcg m_xpcgc m_xpsink m_xpcs m_xpcas m_xmfp
+set cs_low = 1e3
+set cs_high = 0
+foreach code 8 0 15
+  let level = $code
+  let supply = @vsup[dc]
+  alter Vtrim3 dc = floor(level/8)*supply
+  alter Vtrim2 dc = (floor(level/4) - 2*floor(level/8))*supply
+  alter Vtrim1 dc = (floor(level/2) - 2*floor(level/4))*supply
+  alter Vtrim0 dc = (level - 2*floor(level/2))*supply
+
+  tran 10n 6u uic
+  let last = length(time) - 1
+
+  * margins, pfets by magnitude
+  let m_xpcg = @m.xpcg.msky130_fd_pr__nfet_01v8[vds][last] - @m.xpcg.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xpcgc = @m.xpcgc.msky130_fd_pr__nfet_01v8[vds][last] - @m.xpcgc.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xpsink = @m.xpsink.msky130_fd_pr__nfet_01v8[vds][last] - @m.xpsink.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xpcs = @m.xpcs.msky130_fd_pr__nfet_01v8[vds][last] - @m.xpcs.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xpcas = @m.xpcas.msky130_fd_pr__nfet_01v8[vds][last] - @m.xpcas.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmfp = @m.xdut.xsf.xmfp.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xsf.xmfp.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmfn = @m.xdut.xsf.xmfn.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xsf.xmfn.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmsp = @m.xdut.xsf.xmsp.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xsf.xmsp.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmsn = @m.xdut.xsf.xmsn.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xsf.xmsn.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmsinkr = @m.xdut.xbias.xmsinkr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmsinkr.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmcgr = @m.xdut.xbias.xmcgr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcgr.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmcsc = @m.xdut.xbias.xmcsc.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcsc.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmcsr = @m.xdut.xbias.xmcsr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcsr.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmcasr = @m.xdut.xbias.xmcasr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcasr.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmsfr = @m.xdut.xbias.xmsfr.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmsfr.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmibd = @m.xdut.xbias.xmibd.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmibd.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmibm = @m.xdut.xbias.xmibm.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmibm.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmlown = @m.xdut.xbias.xmlown.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmlown.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmcore1 = @m.xdut.xbias.xmcore1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcore1.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmcore2 = @m.xdut.xbias.xmcore2.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcore2.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmcore3 = @m.xdut.xbias.xmcore3.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcore3.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmcore4 = @m.xdut.xbias.xmcore4.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcore4.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmcore5 = @m.xdut.xbias.xmcore5.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xbias.xmcore5.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m_xmsinkp = abs(@m.xdut.xbias.xmsinkp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmsinkp.msky130_fd_pr__pfet_01v8[vdsat][last])
+  let m_xmcsp = abs(@m.xdut.xbias.xmcsp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmcsp.msky130_fd_pr__pfet_01v8[vdsat][last])
+  let m_xmcasp = abs(@m.xdut.xbias.xmcasp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmcasp.msky130_fd_pr__pfet_01v8[vdsat][last])
+  let m_xmsfp = abs(@m.xdut.xbias.xmsfp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmsfp.msky130_fd_pr__pfet_01v8[vdsat][last])
+  let m_xmsfpd = abs(@m.xdut.xbias.xmsfpd.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmsfpd.msky130_fd_pr__pfet_01v8[vdsat][last])
+  let m_xmlowp = abs(@m.xdut.xbias.xmlowp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmlowp.msky130_fd_pr__pfet_01v8[vdsat][last])
+  let m_xmcorep1 = abs(@m.xdut.xbias.xmcorep1.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmcorep1.msky130_fd_pr__pfet_01v8[vdsat][last])
+  let m_xmcorep2 = abs(@m.xdut.xbias.xmcorep2.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmcorep2.msky130_fd_pr__pfet_01v8[vdsat][last])
+  let m_xmcgp = abs(@m.xdut.xbias.xmcgp.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xbias.xmcgp.msky130_fd_pr__pfet_01v8[vdsat][last])
+
+  * smallest margin
+  foreach name m_xpcg m_xpcgc m_xpsink m_xpcs m_xpcas m_xmfp
 + m_xmfn m_xmsp m_xmsn m_xmsinkr m_xmcgr m_xmcsc
 + m_xmcsr m_xmcasr m_xmsfr m_xmibd m_xmibm m_xmlown
 + m_xmcore1 m_xmcore2 m_xmcore3 m_xmcore4 m_xmcore5 m_xmsinkp
 + m_xmcsp m_xmcasp m_xmsfp m_xmsfpd m_xmlowp m_xmcorep1
 + m_xmcorep2
-  let value = $name
-  echo "margin $name $&value V"
-  if value < margin_min
-    let margin_min = value
-    set worst = $name
+    let value = $name
+    echo "margin $code $name $&value V"
+    let smallest = $margin_min
+    if value < smallest
+      set margin_min = "$&value"
+      set worst = "$name at code $code"
+    end
+  end
+  let pfet = m_xmcgp
+  echo "margin $code m_xmcgp $&pfet V"
+  let smallest = $pfet_min
+  if pfet < smallest
+    set pfet_min = "$&pfet"
+  end
+
+  * CS current at this code
+  let i_cs = @m.xpcs.msky130_fd_pr__nfet_01v8[id][last]*1e3
+  echo "i_cs_code_ma $code $&i_cs"
+  let bound = $cs_low
+  if i_cs < bound
+    set cs_low = "$&i_cs"
+  end
+  let bound = $cs_high
+  if i_cs > bound
+    set cs_high = "$&i_cs"
+  end
+
+  * operating point at the centre code
+  if level = 8
+    let rfin_level = v(rfin)[last]
+    let i_cg_ma = @m.xpcg.msky130_fd_pr__nfet_01v8[id][last]*1e3
+    let i_cs_ma = i_cs
+    let i_sf_ma = @m.xdut.xsf.xmfp.msky130_fd_pr__nfet_01v8[id][last]*1e3
+    let supply_mw = -vsup#branch[last]*supply*1e3
+    echo "rfin_v = $&rfin_level"
+    echo "i_cg_ma = $&i_cg_ma"
+    echo "i_cs_ma = $&i_cs_ma"
+    echo "i_sf_ma = $&i_sf_ma"
+    echo "supply_mw = $&supply_mw"
   end
 end
-echo "margin m_xmcgp $&m_xmcgp V"
 
-let rfin_level = v(rfin)[last]
-let margin_min_mv = margin_min*1e3
-let margin_cg_pfet_mv = m_xmcgp*1e3
+let margin_min_mv = $margin_min*1e3
+let margin_cg_pfet_mv = $pfet_min*1e3
+let i_cs_spread_pct = ($cs_high/$cs_low - 1)*100
 echo "smallest margin at $worst"
-echo "rfin_v = $&rfin_level"
 echo "margin_min_mv = $&margin_min_mv"
 echo "margin_cg_pfet_mv = $&margin_cg_pfet_mv"
-
-* operating point
-let i_cg_ma = @m.xpcg.msky130_fd_pr__nfet_01v8[id][last]*1e3
-let i_cs_ma = @m.xpcs.msky130_fd_pr__nfet_01v8[id][last]*1e3
-let i_sf_ma = @m.xdut.xsf.xmfp.msky130_fd_pr__nfet_01v8[id][last]*1e3
-let supply_mw = -vsup#branch[last]*@vsup[dc]*1e3
-echo "i_cg_ma = $&i_cg_ma"
-echo "i_cs_ma = $&i_cs_ma"
-echo "i_sf_ma = $&i_sf_ma"
-echo "supply_mw = $&supply_mw"
+echo "i_cs_spread_pct = $&i_cs_spread_pct"
 .endc
 .end

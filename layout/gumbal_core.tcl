@@ -12,22 +12,22 @@ array set size {
     cg_w          200     cg_l          0.15    cg_nf         40
     cgc_w         120     cgc_l         0.15    cgc_nf        24
     cs_w          320     cs_l          0.15    cs_nf         64
-    cas_w         240     cas_l         0.15    cas_nf        48
+    cas_w         320     cas_l         0.15    cas_nf        64
     sink_w        100     sink_l        0.15    sink_nf       20
     cgdec_w       600     cgdec_l       1       cgdec_nf      60
     casdec_w      160     casdec_l      1       casdec_nf     16
-    sw0_w         60      sw0_l         0.15    sw0_nf        12
-    sw1_w         120     sw1_l         0.15    sw1_nf        24
-    sw2_w         240     sw2_l         0.15    sw2_nf        48
-    sw3_w         480     sw3_l         0.15    sw3_nf        96
-    rload_w       1.5     rload_l       48.09
-    rcg_units     7       rcs_units     15
+    sw0_w         120     sw0_l         0.15    sw0_nf        12
+    sw1_w         240     sw1_l         0.15    sw1_nf        24
+    sw2_w         480     sw2_l         0.15    sw2_nf        48
+    sw3_w         960     sw3_l         0.15    sw3_nf        96
+    rload_w       0.75    rload_l       46.26
+    rcg_units     14      rcs_units     28
     rsink_w       4       rsink_l       10.43
     rdeg_w        6       rdeg_l        2.0
-    rdeg_fixed    7
+    rdeg_fixed    4
     seg0_units    1       seg1_units    2       seg2_units    4       seg3_units    8
     rhigh_w       0.35    rcsg_l        19.3    rt_l          19.3
-    ceq_w         10      ceq_l         10      ceq_output    CSOUT
+    ceq_w         6.0     ceq_l         6.0     ceq_output    CSOUT
     cblock_w      49.85   cblock_l      49.85
     ct_w          15.66   ct_l          15.66
 }
@@ -736,6 +736,7 @@ set n_cg    $size(rcg_units)
 set n_cs    $size(rcs_units)
 set n_load  [expr {$n_cg + $n_cs}]
 set hw_rl   [expr {$size(rload_w) / 2.0}]
+set hw_via  [expr {max($hw_rl - 0.3, 0.13)}]
 set y_csout [expr {[dict get $cgc rail_top] + 1.4}]
 set y_cgout [expr {$y_csout + 2.1}]
 set y_load  [expr {$y_cgout + $size(rload_l) / 2.0 + 1.05}]
@@ -755,10 +756,10 @@ foreach kind $order {
     if {$kind eq "dummy"} {
         rect m1 [expr {$x - $hw_rl + 0.1}] [expr {$y_cgout - 0.9}] [expr {$x + $hw_rl - 0.1}] [expr {$y_vdd + 0.9}]
     } elseif {$kind eq "cg"} {
-        cut via1 [expr {$x - $hw_rl + 0.3}] [expr {$y_cgout - 0.4}] [expr {$x + $hw_rl - 0.3}] [expr {$y_cgout + 0.4}]
+        cut via1 [expr {$x - $hw_via}] [expr {$y_cgout - 0.4}] [expr {$x + $hw_via}] [expr {$y_cgout + 0.4}]
     } else {
         rect m1 [expr {$x - $hw_rl + 0.1}] [expr {$y_csout - 0.5}] [expr {$x + $hw_rl - 0.1}] [expr {$y_cgout + 0.9}]
-        cut via1 [expr {$x - $hw_rl + 0.3}] [expr {$y_csout - 0.3}] [expr {$x + $hw_rl - 0.3}] [expr {$y_csout + 0.3}]
+        cut via1 [expr {$x - $hw_via}] [expr {$y_csout - 0.3}] [expr {$x + $hw_via}] [expr {$y_csout + 0.3}]
     }
     incr i
 }

@@ -9,7 +9,7 @@
 * contacts an end, as drawn.
 
 .subckt gumbal_bias IBIAS EN SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS SFGATE
-+ SFSINK VDD VSS
++ SFSINK TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
 * ---------------------------------------------------------------------------
 * Enable logic
@@ -89,18 +89,20 @@ XMkick   PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 * ---------------------------------------------------------------------------
 * CG sink replica
 * ---------------------------------------------------------------------------
-* 6 units for 1:45.5 of 1.3 mA
-XMsinkp  SINKREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6
-+        ad=17.4 as=23.2 pd=121.7 ps=162.3
+* 24 units, 120 uA for 1:10 of the sink
+XMsinkp  SINKREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=2 nf=24
++        ad=69.6 as=72.5 pd=493.9 ps=514.5
 
-* a 2.2 um finger at the sink's length and density, 1:45.5
-XMsinkr  SINKREF SINKREF SINKREFSRC VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1
-+        ad=0.638 as=0.638 pd=4.98 ps=4.98
+* two 5 um fingers at the sink's length and density, 1:10. A single 2.2 um
+* finger sat at another threshold from the sink's 5 um fingers, and its
+* mismatch set most of the spread of the balance point over the samples.
+XMsinkr  SINKREF SINKREF SINKREFSRC VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++        ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* 6.74 kohm, 43.5 x 155 ohm. It is below the 45.5 of the width ratio, so
-* that the copy sits lower on its resistor than the sink and the sink runs
-* near 1.25 mA at tt.
-XRsinkr  SINKREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=269.52 r=60.8
+* 1.82 kohm, 11.7 x 155 ohm. It is above the 10 of the width ratio,
+* because the sink's drain sits lower than the diode's, so that the sink
+* runs near 1.15 mA at tt as in revision 2.
+XRsinkr  SINKREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=70.99 r=60.8
 
 * ---------------------------------------------------------------------------
 * Low-density pfet reference
@@ -132,21 +134,32 @@ XRrfref  RFREF VSS sky130_fd_pr__res_generic_po w=2 l=643.18 r=60.8
 XMcsp    CSREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=720 l=2 nf=36
 +        ad=104.4 as=110.2 pd=730.4 ps=771
 
-* cascode copy, 1:40, closes the diode loop so that the CS copy drain
-* sits at CASSRC as in the core
-XMcsc    CSREF CASBIAS CSREFD VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1
-+        ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cascode copy, 1:40 of the 320 um cascode, closes the diode loop so that
+* the CS copy drain sits at CASSRC as in the core
+XMcsc    CSREF CASBIAS CSREFD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
++        ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * CS copy, 1:40, in 4 um fingers
 XMcsr    CSREFD CSREF CSREFSRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +        ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* code 8 degeneration at 40 times: fixed branch 195 ohm, weight-8 branch
-* 171 ohm with a 1:40 copy of its switch
-XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=5.42 r=60.8
-XRcsseg  CSREFSRC CSREFSEG sky130_fd_pr__res_generic_po w=2 l=4.43 r=60.8
-XMcssw   CSREFSEG VDD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
+* The core's degeneration at 40 times, switched by the same trim word, so
+* that the CS gate follows the code and the CS current does not. Fixed
+* branch 340 ohm, weight-k branches 1360/k ohm with 1:40 copies of their
+* switches. The gates take the pins directly, because no RF reaches them.
+XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=11.27 r=60.8
+XRcss0   CSREFSRC CSREFSEG0 sky130_fd_pr__res_generic_po w=2 l=52.43 r=60.8
+XMcssw0  CSREFSEG0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1
++        ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRcss1   CSREFSRC CSREFSEG1 sky130_fd_pr__res_generic_po w=2 l=24.99 r=60.8
+XMcssw1  CSREFSEG1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1
++        ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRcss2   CSREFSRC CSREFSEG2 sky130_fd_pr__res_generic_po w=2 l=11.27 r=60.8
+XMcssw2  CSREFSEG2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
 +        ad=1.74 as=3.48 pd=12.58 ps=25.16
+XRcss3   CSREFSRC CSREFSEG3 sky130_fd_pr__res_generic_po w=2 l=4.41 r=60.8
+XMcssw3  CSREFSEG3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++        ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * ---------------------------------------------------------------------------
 * Cascode bias
@@ -155,13 +168,14 @@ XMcssw   CSREFSEG VDD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
 XMcasp   CASREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=2 nf=9
 +        ad=29 as=29 pd=202.9 ps=202.9
 
-* 1.5 um at the density of the 240 um cascode
-XMcasr   CASREF CASREF CASREFSRC VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
-+        ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 2 um at the density of the 320 um cascode
+XMcasr   CASREF CASREF CASREFSRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++        ad=0.580 as=0.580 pd=4.58 ps=4.58
 
-* 7 kohm puts CASSRC near 0.32 V. With the core current, I*R follows the
-* core overdrive and so the CS saturation voltage.
-XRcasr   CASREFSRC VSS sky130_fd_pr__res_generic_po w=1 l=134.1 r=152
+* 7.3 kohm puts CASSRC near 0.34 V. With the core current, I*R follows the
+* core overdrive and so the CS saturation voltage. It is 5 percent above
+* revision 2, because the CS source sits 45 mV higher at code 0.
+XRcasr   CASREFSRC VSS sky130_fd_pr__res_generic_po w=1 l=141 r=152
 
 * ---------------------------------------------------------------------------
 * Follower sink replica
@@ -265,7 +279,10 @@ Cw_rfref      RFREF      VSS 12f
 Cw_csref      CSREF      VSS 5f
 Cw_csrefd     CSREFD     VSS 2f
 Cw_csrefsrc   CSREFSRC   VSS 3f
-Cw_csrefseg   CSREFSEG   VSS 1f
+Cw_csrefseg0  CSREFSEG0  VSS 1f
+Cw_csrefseg1  CSREFSEG1  VSS 1f
+Cw_csrefseg2  CSREFSEG2  VSS 1f
+Cw_csrefseg3  CSREFSEG3  VSS 1f
 Cw_casref     CASREF     VSS 7f
 Cw_casrefsrc  CASREFSRC  VSS 8f
 Cw_ibias      IBIAS      VSS 5f

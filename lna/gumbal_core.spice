@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
 * gumbal_core.spice    CG and CS stages with trimmed degeneration
 * ---------------------------------------------------------------------------
-* Fingers are 5 um wide (10 um in the MOS capacitors). Junction areas
-* follow the usual shared-diffusion count: drain strips int((nf+1)/2),
-* source strips int((nf+2)/2), 0.29 um long.
+* Fingers are 5 um wide (10 um in the MOS capacitors and trim switches).
+* Junction areas follow the usual shared-diffusion count: drain strips
+* int((nf+1)/2), source strips int((nf+2)/2), 0.29 um long.
 * Every res_generic_po carries its two contact heads in r, because the
 * kit's model holds the body alone: 152 ohm a poly contact and floor(w/0.34)
 * contacts an end, as drawn.
@@ -24,20 +24,29 @@ XMcg    CGMID CGBIAS RFIN VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 XMcgc   CGOUT CGCAS CGMID VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
 +       ad=17.4 as=18.85 pd=127 ps=137.5
 
-* R_cg 240 ohm, seven 1.68 kohm units in parallel. A larger R_cg raised the
-* CG path gain past what the CS can follow within its headroom at
-* ss_hot_rclow.
-XRcg1   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcg2   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcg3   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcg4   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcg5   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcg6   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcg7   VDD CGOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
+* R_cg 240 ohm, fourteen 3.36 kohm units in parallel. A larger R_cg raised
+* the CG path gain past what the CS can follow within its headroom at
+* ss_hot_rclow. The loads are half-width units, so that R_cs can be set in
+* finer steps than the revision 2 units allowed.
+XRcg1   VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg2   VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg3   VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg4   VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg5   VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg6   VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg7   VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg8   VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg9   VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg10  VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg11  VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg12  VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg13  VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcg14  VDD CGOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
 
-* Delay equaliser on the CS drain. The cascoded CG path is now the slower
-* one, so the CS side gets the extra delay.
-XCeq    CSOUT VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Delay equaliser on the CS drain, about 80 fF. The cascoded CG path is
+* the slower one, so the CS side gets the extra delay. The wider CS
+* cascode and the larger R_cs of revision 3 already add most of it.
+XCeq    CSOUT VSS sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
 
 * MOS decoupling of the CG gate, 5 pF for under 5 percent feedthrough
 XCcgdec VSS CGBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=60
@@ -70,62 +79,79 @@ XRcsg   CSBIAS CSGATE VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 XMcs    CASSRC CSGATE CSSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
 +       ad=46.4 as=47.85 pd=338.56 ps=349.14
 
-* cascode holds the CS Miller capacitance near 2 Cgd
-XMcas   CSOUT CASBIAS CASSRC VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
-+       ad=34.8 as=36.25 pd=253.92 ps=264.5
+* The cascode holds the CS Miller capacitance near 2 Cgd. It is as wide
+* as the CS, because at the fast corners the CS output resistance falls to
+* about 65 ohm and takes a share of the signal current from a narrower
+* cascode's source, which widened the balance spread over the corners.
+XMcas   CSOUT CASBIAS CASSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
++       ad=46.4 as=47.85 pd=338.56 ps=349.14
 
-* R_cs 112 ohm, fifteen units, n = 2.14
-XRcs1   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs2   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs3   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs4   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs5   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs6   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs7   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs8   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs9   VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs10  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs11  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs12  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs13  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs14  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
-XRcs15  VDD CSOUT sky130_fd_pr__res_generic_po w=1.5 l=48.09 r=76
+* R_cs 120 ohm, twenty-eight units, n = 2.0. The lower n of revision 3
+* moves the balance points of the fast corners into the trim range, and
+* the cascode keeps its margin at ss_hot_rclow.
+XRcs1   VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs2   VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs3   VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs4   VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs5   VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs6   VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs7   VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs8   VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs9   VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs10  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs11  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs12  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs13  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs14  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs15  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs16  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs17  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs18  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs19  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs20  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs21  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs22  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs23  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs24  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs25  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs26  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs27  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
+XRcs28  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
 
 * ---------------------------------------------------------------------------
 * Degeneration and trim
 * ---------------------------------------------------------------------------
 * Every segment is one 34 ohm unit, 16 ohm of body and 18 ohm of heads.
-* Seven in parallel form the fixed branch, which holds the step from code 0
-* to 1 under 0.35 dB. A branch of weight k is k units and a switch of k
-* times 60 um, so the branch conductances stay binary. The switches are
-* twice the first cut's, so that they stay a small share of each branch at
-* 85 C and the trim keeps its reach at the hot corners.
+* Four in parallel form the fixed branch, the fewest that keep the step from
+* code 0 to 1 under 0.75 dB, so that the range reaches the balance points
+* of the cold corners. A branch of weight k is k units and a switch of k
+* times 120 um. The switches are twice those of revision 2, because their
+* on-resistance limits the reach of the high codes at 85 C. gumbal_bias
+* copies the whole network at 1:40, so the CS current holds over the codes.
+
 XRf1    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf2    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf3    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf4    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
-XRf5    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
-XRf6    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
-XRf7    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 
 * weight 1
 XR0a    CSSRC SEG0 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
-XMsw0   SEG0 SWG0 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+       ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMsw0   SEG0 SWG0 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12
++       ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * weight 2
 XR1a    CSSRC SEG1 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XR1b    CSSRC SEG1 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
-XMsw1   SEG1 SWG1 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+       ad=17.4 as=18.85 pd=127 ps=137.5
+XMsw1   SEG1 SWG1 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24
++       ad=34.8 as=37.7 pd=246.96 ps=267.54
 
 * weight 4
 XR2a    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XR2b    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XR2c    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XR2d    CSSRC SEG2 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
-XMsw2   SEG2 SWG2 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
-+       ad=34.8 as=36.25 pd=253.9 ps=264.5
+XMsw2   SEG2 SWG2 VSS VSS sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48
++       ad=69.6 as=72.5 pd=493.92 ps=514.5
 
 * weight 8
 XR3a    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
@@ -136,8 +162,8 @@ XR3e    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XR3f    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XR3g    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XR3h    CSSRC SEG3 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
-XMsw3   SEG3 SWG3 VSS VSS sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=96
-+       ad=69.6 as=71.05 pd=507.8 ps=518.4
+XMsw3   SEG3 SWG3 VSS VSS sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=96
++       ad=139.2 as=142.1 pd=987.84 ps=1008.42
 
 * ---------------------------------------------------------------------------
 * Trim switch gate filters

@@ -9,8 +9,8 @@
 Xcore RFIN CGOUT CSOUT SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS
 +     TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS gumbal_core
 
-Xbias IBIAS EN SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS SFGATE SFSINK VDD VSS
-+     gumbal_bias
+Xbias IBIAS EN SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS SFGATE SFSINK
++     TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS gumbal_bias
 
 Xsf   CGOUT CSOUT OUTP OUTN SFGATE SFSINK VDD VSS gumbal_sf
 

@@ -69,8 +69,10 @@ MODELS     = ["continuous/parameters_fet_tt", "continuous/parameters_res_nom",
               "continuous/models_capacitors", "corners/tt", "corners/tt/specialized_cells",
               "rescap/res_typical__cap_typical", "rescap/res_typical__cap_typical__lin"]
 SPICEINIT  = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-MARGIN     = re.compile(r"^margin (m_\w+) (\S+) V$")
-FIGURE     = re.compile(r"^(margin_min_mv|margin_cg_pfet_mv) = (\S+)$")
+MARGIN     = re.compile(r"^margin (\d+) (m_\w+) (\S+) V$")
+FIGURE     = re.compile(r"^(margin_min_mv|margin_cg_pfet_mv|i_cs_spread_pct) = (\S+)$")
+CURRENT    = re.compile(r"^i_cs_code_ma (\d+) (\S+)$")
+CODES      = (8, 0, 15)
 
 
 def run_bench(folder, deck_text, bias_text=None):
@@ -109,7 +111,16 @@ def matches(output, pattern):
 
 
 def margins(output):
-    return matches(output, MARGIN)
+    found = {}
+    for line in output.splitlines():
+        match = MARGIN.match(line.strip())
+        if match:
+            found[(int(match.group(1)), match.group(2))] = float(match.group(3))
+    return found
+
+
+def currents(output):
+    return {int(code): value for code, value in matches(output, CURRENT).items()}
 
 
 def figures(output):
@@ -124,17 +135,29 @@ def typical(tmp_path_factory):
 def test_smallest_margin_is_reported(typical):
     assert "error" not in typical.lower(), typical[-2000:]
     printed = margins(typical)
-    pfet = printed.pop("m_xmcgp")
+    pfet = {key: printed.pop(key) for key in list(printed) if key[1] == "m_xmcgp"}
     found = figures(typical)
-    assert len(printed) == 31
+    assert sorted({code for code, _ in printed}) == sorted(CODES)
+    assert len(printed) == 31 * len(CODES)
     assert found["margin_min_mv"] == pytest.approx(1e3 * min(printed.values()), abs=1e-3)
-    assert found["margin_cg_pfet_mv"] == pytest.approx(1e3 * pfet, abs=1e-3)
+    assert found["margin_cg_pfet_mv"] == pytest.approx(1e3 * min(pfet.values()), abs=1e-3)
+
+
+# The CS replica copies the trim, so the end codes move the CS source and
+# gate but hardly the current, and the spread is read from all three codes.
+def test_end_codes_move_the_cs_source(typical):
+    printed = margins(typical)
+    assert printed[(0, "m_xpcs")] < printed[(8, "m_xpcs")] < printed[(15, "m_xpcs")]
+    current = currents(typical)
+    assert sorted(current) == sorted(CODES)
+    spread = 100 * (max(current.values()) / min(current.values()) - 1)
+    assert figures(typical)["i_cs_spread_pct"] == pytest.approx(spread, abs=1e-3)
 
 
 def test_reversed_order_gives_the_same_worst(tmp_path, typical):
     text = BENCH.read_text()
     start = text.index("foreach name ")
-    stop = text.index("\n  let value", start)
+    stop = text.index("\n    let value", start)
     names = text[start + len("foreach name "):stop].replace("\n+ ", " ").split()
     reversed_text = text[:start] + "foreach name " + " ".join(reversed(names)) + text[stop:]
     output = run_bench(tmp_path, reversed_text)

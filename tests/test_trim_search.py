@@ -21,6 +21,7 @@ CELLS   = CASES / "trim_cells.spice"
 LNA     = ROOT / "lna"
 OMEGA   = 2 * math.pi * 2.45e9
 FIGURES = {"code", "imbalance_db", "phase_error_deg", "imbalance_untrimmed_db"}
+SWEEP   = FIGURES | {"step_max_db"}
 
 TABLE_LINE = re.compile(r"^code\s+(\d+): imbalance (\S+) dB, phase error (\S+) deg$")
 
@@ -43,20 +44,31 @@ def run_search(tmp_path, top, *extra, header=HEADER, netlist=CELLS, timeout=120)
                           text=True, timeout=timeout)
 
 
-def figures(stdout):
+def figures(stdout, expected=FIGURES):
     found = {}
     for line in stdout.splitlines():
         if "=" in line:
             name, value = (part.strip() for part in line.split("=", 1))
             assert name not in found, f"{name} printed twice"
             found[name] = float(value)
-    assert set(found) == FIGURES, stdout
+    assert set(found) == expected, stdout
     return found
 
 
 def table(stdout):
     rows = [TABLE_LINE.match(line) for line in stdout.splitlines() if line.startswith("code ")]
     return [row.groups() for row in rows if row]
+
+
+def known_signed(code):
+    # OUTP over OUTN of trim_known.spice in dB, with its sign
+    xp = OMEGA * 50 * 200e-15
+    xn = OMEGA * 25 * 200e-15
+    x = OMEGA * 100 * 0.2e-12
+    g = 0.3 + 0.25 * code
+    gain_p = 4 / math.sqrt(1 + xp * xp)
+    gain_n = math.hypot(g / (1 + x * x) + 1, g * x / (1 + x * x)) / math.sqrt(1 + xn * xn)
+    return 20 * math.log10(gain_p / gain_n)
 
 
 def known_response(code):
@@ -90,7 +102,7 @@ def rows_text(*rows):
 def test_known_best_code(tmp_path):
     result = run_search(tmp_path, CASES / "trim_known.spice")
     assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = figures(result.stdout, SWEEP)
 
     expected = {code: known_response(code) for code in range(16)}
     best = min(expected, key=lambda code: expected[code][0])
@@ -102,6 +114,11 @@ def test_known_best_code(tmp_path):
     assert found["imbalance_untrimmed_db"] == pytest.approx(expected[8][0], abs=0.01)
     assert len(table(result.stdout)) == 16
 
+    # The first step is the largest, and it does not cross the balance point.
+    steps = [abs(known_signed(code + 1) - known_signed(code)) for code in range(15)]
+    assert max(steps) == steps[0]
+    assert found["step_max_db"] == pytest.approx(steps[0], abs=0.005)
+
 
 @pytest.mark.parametrize("case, best, imbalance, untrimmed", [
     ("trim_best_low", 5, 0.19, 1.01),
@@ -110,7 +127,7 @@ def test_known_best_code(tmp_path):
 def test_lower_of_two_candidates(tmp_path, case, best, imbalance, untrimmed):
     result = run_search(tmp_path, CASES / f"{case}.spice")
     assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = figures(result.stdout, SWEEP)
     assert found["code"] == best
     assert found["imbalance_db"] == pytest.approx(imbalance, abs=0.001)
     assert found["phase_error_deg"] == pytest.approx(0, abs=0.001)
@@ -161,7 +178,7 @@ def test_failure_mid_loop(tmp_path):
 def test_clean_output_is_accepted():
     results = search.judge(0, rows_text((7, "ac1", -2.0), (8, "ac2", -4.0)), "", [7, 8])
     assert [code for code, *_ in results] == [7, 8]
-    assert results[1][1:] == pytest.approx((0, 0))
+    assert results[1][1:3] == pytest.approx((0, 0))
 
 
 def test_error_message_is_caught():
@@ -205,6 +222,33 @@ def test_unreadable_line_is_caught():
 ])
 def test_ties(results, best):
     assert search.choose(results)[0] == best
+
+
+def sweep(signed):
+    return [(code, abs(value), 0.0, value) for code, value in enumerate(signed)]
+
+
+@pytest.mark.parametrize("signed, largest", [
+    ([1.0 - 0.1 * code for code in range(15)] + [-0.9], 0.5),
+    ([1.2] + [0.5 - 0.1 * code for code in range(1, 16)], 0.8),
+    ([0.3 - 0.05 * code for code in range(16)], 0.05),
+])
+def test_largest_step(signed, largest):
+    assert search.largest_step(sweep(signed)) == pytest.approx(largest)
+    assert search.largest_step(list(reversed(sweep(signed)))) == pytest.approx(largest)
+
+
+# A step across the balance point counts in full, not as the change of the
+# absolute imbalance.
+def test_step_across_balance():
+    signed = [0.3 - 0.2 * code for code in range(16)]
+    assert search.largest_step(sweep(signed)) == pytest.approx(0.2)
+
+
+def test_step_needs_every_code():
+    results = sweep([0.5 - 0.1 * code for code in range(16)])
+    assert search.largest_step(results[:-1]) is None
+    assert search.largest_step(results[:8] + results[7:15]) is None
 
 
 @pytest.mark.parametrize("angle", [179, -179])

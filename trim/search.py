@@ -204,22 +204,43 @@ def check_rows(rows, codes):
 # Figures
 # ---------------------------------------------------------------------------
 def figures(row):
-    gains = row["gains"]
-    gain_p = complex(gains["gain_p_re"], gains["gain_p_im"])
-    gain_n = complex(gains["gain_n_re"], gains["gain_n_im"])
-    if gain_p == 0 or gain_n == 0:
-        raise SearchError(f"code {row['code']} has a zero output gain")
+    gain_p, gain_n = output_gains(row)
     ratio = gain_p / gain_n
     imbalance = abs(20 * math.log10(abs(ratio)))
     phase_error = 180 - abs(math.degrees(cmath.phase(ratio)))
     return imbalance, phase_error
 
 
+def output_gains(row):
+    gains = row["gains"]
+    gain_p = complex(gains["gain_p_re"], gains["gain_p_im"])
+    gain_n = complex(gains["gain_n_re"], gains["gain_n_im"])
+    if gain_p == 0 or gain_n == 0:
+        raise SearchError(f"code {row['code']} has a zero output gain")
+    return gain_p, gain_n
+
+
+# OUTP over OUTN in dB, with its sign, so that a step across the balance
+# point counts in full
+def signed_imbalance(row):
+    gain_p, gain_n = output_gains(row)
+    return 20 * math.log10(abs(gain_p / gain_n))
+
+
+# Largest change of the signed imbalance between neighbouring codes, or None
+# unless every code was run once
+def largest_step(results):
+    by_code = {code: signed for code, _, _, signed in results}
+    if sorted(code for code, *_ in results) != list(ALL_CODES):
+        return None
+    return max(abs(by_code[code + 1] - by_code[code]) for code in ALL_CODES[:-1])
+
+
 # Ties are judged at 1e-6 dB and 1e-6 deg, then broken towards the centre code
 # and then towards the lower code.
 def choose(results):
     def rank(result):
-        code, imbalance, phase_error = result
+        code, imbalance, phase_error = result[:3]
         return (round(imbalance, 6), round(phase_error, 6), abs(code - CENTRE_CODE), code)
     return min(results, key=rank)
 
@@ -249,7 +270,7 @@ def judge(status, stdout, stderr, codes):
     if status != 0:
         raise SearchError(f"ngspice exited with status {status}")
 
-    return [(row["code"], *figures(row)) for row in rows]
+    return [(row["code"], *figures(row), signed_imbalance(row)) for row in rows]
 
 
 # ---------------------------------------------------------------------------
@@ -298,7 +319,7 @@ def main():
         print(f"trim search failed: {problem}", file=sys.stderr)
         return 1
 
-    for code, imbalance, phase_error in results:
+    for code, imbalance, phase_error, _ in results:
         print(f"code {code:2d}: imbalance {imbalance:.6f} dB, phase error {phase_error:.6f} deg")
 
     best = choose(results)
@@ -307,6 +328,9 @@ def main():
     print(f"imbalance_db = {best[1]:.4f}")
     print(f"phase_error_deg = {best[2]:.4f}")
     print(f"imbalance_untrimmed_db = {centre[1]:.4f}")
+    step = largest_step(results)
+    if step is not None:
+        print(f"step_max_db = {step:.4f}")
     return 0
 
 
