@@ -42,5 +42,11 @@ let gate_ratio = abs(v(xdut.cgbias)/v(RFIN))
 let gate_2g45 = gate_ratio[82]
 echo "rin_0g4_ohm = $&rin_0g4"
 echo "cg_gate_ratio = $&gate_2g45"
+
+* DC-block divider into the CS gate at 0.9 GHz (point 20), for the noise
+* accounting of the CS device
+let divider = abs(v(xdut.xcore.csgate)/v(RFIN))
+let divider_0g9 = divider[20]
+echo "cs_gate_ratio_0g9 = $&divider_0g9"
 .endc
 .end

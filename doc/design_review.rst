@@ -24,13 +24,13 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R2
      - The centre code sat off the balance point because the DC-block divider, the CS body effect and the followers were left out, so a mismatch sample could break the 1.0 dB row.
      - high
-     - The CS DC block is 5 pF, 20 times the CS input. R_cs (112 ohm) was set on the simulated balance, with code 8 placed three codes above the balance point at tt so that the hot corners stay within reach (doc/design_notes.rst, section 6).
-     - Trim bench: untrimmed imbalance at code 8 is 0.39 dB at tt, and imbalance_mc is 0.09 dB at worst over 30 samples.
+     - The CS DC block is 5 pF, 20 times the CS input. R_cs (120 ohm) was set on the simulated balance over the corners, so that code 8 lies at the middle of the codes chosen over every corner, crossing and mismatch sample (doc/design_notes.rst, section 6).
+     - Trim bench: the untrimmed imbalance at code 8 is 1.17 dB at tt, where code 3 is chosen, and imbalance_mc is 0.18 dB at worst over 30 samples at tt and 0.06 dB over 30 at ff_hot_rclow. The ac bench prints the DC-block divider into the CS gate (0.90 at 0.9 GHz at tt).
    * - R3
      - With binary conductance branches the trim could not reach both +0.6 dB and -1.5 dB with steps of 0.35 dB or less, and a fixed CS replica let the current move with the code.
      - high
-     - Seven fixed units and branches of 1, 2, 4 and 8 units of 34 ohm, contact heads included. The CS gate replica carries the code 8 network.
-     - Trim bench code table at tt: the largest step is 0.29 dB (code 0 to 1). The balance point is code 5, and codes 15 and 0 give +0.96 dB and -1.12 dB of CS-path gain about it, short of -1.5 dB, and code 8 sits three steps above it rather than one. Listed in signoff/pending (trim_range). Imbalance against code at each lock corner is plotted in doc/datasheet.rst, section 12 (doc/plot_trim.png).
+     - Revision 3 of the plan (Gumbal Balun LNA Architecture, section 5.1, and R23 below): four fixed units and branches of 1, 2, 4 and 8 units of 34 ohm, contact heads included, with steps of at most 0.75 dB in place of 0.35 dB. The CS replica copies the whole network and the trim word.
+     - The trim_step row (0.63 dB at tt, 0.56 dB at ff_hot_rclow), the trim_spare rows and the code table of doc/design_notes.rst, section 6. Imbalance against code at each lock corner is plotted in doc/datasheet.rst, section 12 (doc/plot_trim.png).
    * - R4
      - The noise budget left out the followers, which give about 0.3 gamma in F - 1.
      - high
@@ -39,23 +39,23 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R5
      - The cascode source pole and the CS Cgd feedforward add 7 to 10 degrees that the plan did not budget.
      - high
-     - The total path delays are matched. Since revision 2 the cascoded CG path is the slower one, so a 200 fF equaliser sits on the CS drain (doc/design_notes.rst, 4.4).
-     - phase_error: 0.46 deg at tt and 1.46 deg at worst (ff_hot_rclow); phase_error_mc: 1.20 deg at worst.
+     - The total path delays are matched. Since revision 2 the cascoded CG path is the slower one, so an equaliser sits on the CS drain (doc/design_notes.rst, 4.4). Revision 3 widened the CS cascode to 320 um and cut the equaliser to about 80 fF (doc/design_notes.rst, 6.4).
+     - phase_error: 5.70 deg at tt and 7.22 deg at worst (ss_cold); phase_error_mc: 6.95 deg at worst (tt). The low codes carry the most phase error, because the off switches bypass part of the degeneration.
    * - R6
      - Headroom was budgeted at a benign corner, and the CG gate replica needed a saturated pfet above 1.4 V at 1.62 V.
      - high
      - The ss_hot_rclow corner runs in CI. Since revision 2 the CG gate comes from a replica whose pfet runs at a quarter of the mirror density, so its Vdsat stays near 0.09 V under a 1.45 V gate.
-     - The headroom and headroom_cg_pfet rows of signoff/gumbal.toml at every lock corner (108 mV and 175 mV at worst), and the operating-point table of doc/datasheet.rst, section 7.
+     - The headroom and headroom_cg_pfet rows of signoff/gumbal.toml at every lock corner and at trim codes 8, 0 and 15 (106 mV and 175 mV at worst), and the operating-point table of doc/datasheet.rst, section 7.
    * - R7
      - DC-coupled followers left their sinks with under 0.3 V at ss_cold.
      - high
      - The followers are AC-coupled, with their gates at VDD through 20 kohm.
-     - The function row at every corner (13.71 dB at worst, ff_hot_rchigh).
+     - The function row at every corner (13.76 dB at worst, ff_hot_rclow).
    * - R8
      - The input capacitance came to 0.85 to 1.1 pF, not 0.7 pF.
      - high
      - A budget of 0.9 pF. The CS is 320 um, the CG 200 um, its cascode 120 um and the sink 100 um at L = 0.15 um (doc/design_notes.rst, 4.8).
-     - The s11 row at every corner with the core extracted (-8.39 dB at worst, ff_hot_rchigh).
+     - The s11 row at every corner with the core extracted (-8.36 dB at worst, ff_hot_rchigh).
    * - R9
      - A failed analysis inside the trim loop leaves the previous plot in place while ngspice exits 0.
      - medium
@@ -65,7 +65,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Bias filters of 0.3 MHz made start-up take 5 to 5.5 us.
      - low
      - Every bias line of the first cut has its filter corner between 0.88 and 1.04 MHz at ss_cold, from an AC run of each line with its loads (outside CI). The two filters that revision 2 added, 32 kohm into the 5 pF CG gate decoupling and 120 kohm into the 1.3 pF cascode gate decoupling, give 0.92 and 0.90 MHz at ss_cold in the same kind of AC run, on the schematic.
-     - The startup row: 2.57 us at worst (tt).
+     - The startup row: 3.26 us at worst (ss_cold), above the 3 us aim since the 1:10 sink replica of revision 3 (doc/design_notes.rst, 6.5) and inside the 5 us row.
    * - S1
      - The start-up row timed each run to 1 percent of its own final current. A start-up that works only from an EN edge would leave a supply ramp with EN tied high dead, yet settle on its own leakage at once, and the row would pass.
      - high
@@ -76,17 +76,17 @@ The plan was reviewed before design work by working concrete cases through it. T
      - With the CG gate at VDD, the CG at ff, 1.62 V, 85 C kept 0.22 V above Vdsat, Rin rose to 69 ohm, S11 fell to -7.0 to -7.8 dB and NF rose to 5.2 and 5.6 dB.
      - high
      - Revision 2: RFIN held at 0.36 to 0.50 V by the CG gate replica, the CG cascoded with its gate at VDD, R_cg 240 ohm (the CS headroom at ss_hot_rclow bounds the CG path gain, doc/design_notes.rst 4.5 and 4.6).
-     - s11 met at every lock corner with the core extracted (-8.39 dB at worst, ff_hot_rchigh), and rin_0g4_ohm printed by the ac bench (45 to 62 ohm). The noise rows stay missed at the three hot lock corners (5.31 and 6.08 dB at worst) and pending after four recorded attempts (doc/design_notes.rst, section 5).
+     - s11 met at every lock corner with the core extracted (-8.36 dB at worst, ff_hot_rchigh), and rin_0g4_ohm printed by the ac bench (44 to 64 ohm). The noise rows stay missed at the three hot lock corners (5.36 and 6.11 dB at worst) and pending as out of reach (R20).
    * - R12
      - The trim range ran out at one crossing (code 15 with 0.24 dB left) and mismatch spread the balance point by 0.59 dB.
      - high
-     - The code 8 imbalance was pulled to within 0.80 dB over the lock corners (doc/design_notes.rst, 4.5), with 34 ohm degeneration units and doubled switches.
-     - The code table of doc/design_notes.rst, section 6 (``make trim-codes``). The imbalance row is met everywhere, but code 15 is chosen at three lock corners, so no code is spare above. Listed in signoff/pending (trim_range).
+     - Revision 3 (R19 and R23 below).
+     - The code table of doc/design_notes.rst, section 6 (``make trim-codes``): codes 2 to 13 over every lock corner, crossing and locked mismatch sample, two spare at each end.
    * - R13
      - The CG sink kept 43 mV above Vdsat at ss_hot_rclow and its replica pfet 85 mV.
      - medium
      - The replica places RFIN from the sink's drop plus its saturation voltage and margin, and R_sink is 155 ohm.
-     - benches/headroom.sp and the rows headroom (at least 100 mV) and headroom_cg_pfet (at least 150 mV) at every lock corner: 108 mV (CG at ss_hot_rclow; the sink keeps 121 mV at ss_cold) and 175 mV (ss_hot_rclow). The crossings are in doc/design_notes.rst, section 7.
+     - benches/headroom.sp and the rows headroom (at least 100 mV) and headroom_cg_pfet (at least 150 mV) at every lock corner: 106 mV (the CS at code 0 at ss_cold; the CG keeps 107 mV at ss_hot_rclow and the sink 125 mV at ss_cold) and 175 mV (ss_hot_rclow). The crossings are in doc/design_notes.rst, section 7.
    * - R14
      - CI did not run the corners where R11 fails.
      - high
@@ -96,7 +96,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - A larger R_cg raises Rin through the CG output resistance, to about 66 ohm at R_cg = 400 ohm.
      - high
      - The CG is cascoded (gm ro of the pair above 100), so Rin follows 1/(gm + gmb) and the remaining spread comes from the constant-gm current against R.
-     - rin_0g4_ohm from the ac bench at every lock corner (49 ohm at tt, 45 ohm at ss_hot_rclow, 62 ohm at ff_hot_rchigh) and the s11 row.
+     - rin_0g4_ohm from the ac bench at every lock corner (49 ohm at tt, 44 ohm at ss_hot_rclow, 64 ohm at ff_hot_rchigh) and the s11 row.
    * - R16
      - With 2 pF of decoupling the CG gate follows about 20 percent of the input.
      - high
@@ -106,14 +106,32 @@ The plan was reviewed before design work by working concrete cases through it. T
      - A pfet source in series with a self-biased sink copy sets one current twice, and RFIN moves by about 0.3 V with VDD.
      - high
      - The CG gate replica branch has one current-setting element, its pfet. A one-finger CG copy stands on a resistor of 43.5 (R_sink + 213 ohm), so RFIN follows the bias current and not the ratio of two output resistances. Every mirror pfet is L = 2 um and the constant-gm nfets L = 8 um (doc/design_notes.rst, 4.7). No amplifier is in any bias loop, so no loop-gain bench is needed.
-     - rfin_v from the headroom bench with ``--at vdd=1.62,1.98``: 0.425 and 0.469 V at tt, 0.357 and 0.395 V at ss_cold, 0.504 and 0.561 V at ff_hot_rclow. The supply current at tt moves 4.6 percent over the same range (12.15 to 12.71 mA, power bench). Of the 44 mV at tt, runs by hand with the bias cell's branch currents printed gave about 13 mV to the constant-gm core, 9 mV to its copy XMlown, 4 mV to the replica pfet and 18 mV to the CG's drain-induced threshold shift, because the CG's drain follows VDD through the cascode (doc/design_notes.rst, 4.14 and 4.16). The margins hold at both ends (121 mV at worst). Listed in signoff/pending (bias_supply).
+     - rfin_v from the headroom bench with ``--at vdd=1.62,1.98`` on the revision 3 circuit: RFIN moves 44 mV at tt (0.426 to 0.469 V), 38 mV at ss_cold, 42 mV at ss_hot_rclow, 57 mV at ff_hot_rclow and 55 mV at ff_hot_rchigh. Of the 44 mV at tt on revision 2, runs by hand with the bias cell's branch currents printed gave about 13 mV to the constant-gm core, 9 mV to its copy XMlown, 4 mV to the replica pfet and 18 mV to the CG's drain-induced threshold shift, because the CG's drain follows VDD through the cascode (doc/design_notes.rst, 4.14 and 4.16). Three attempts did not remove it and were not kept: a cascoded CG copy in the replica, which lost saturation at 1.98 V (4.14), a cascoded constant-gm core, which could not keep 100 mV at both ss_cold corners (4.15), and a cascode on XMlown alone, which left 11 to 56 mV at 1.62 V (4.16). What R17 guarded against is the loss of headroom at a supply end, and the headroom rows hold at both ends at every lock corner (106 mV at worst, at 1.62 V) and at every crossing, which run 1.62 V and 1.98 V (101 mV at worst). No row or part of the specification is left unmet by the remaining movement, so it is closed.
    * - R18
      - A 280 ohm sink resistor needs RFIN at 0.63 to 0.67 V at ss_hot_rclow, and R_cg of 450 ohm needs 1.63 V of stack.
      - high
      - R_sink 155 ohm and RFIN near 0.50 V at ss_hot_rclow. With the cascode gate at VDD the stack is Vgs(cascode) + Vds(CG) + Vds(sink) + I R_sink (doc/design_notes.rst, 4.1).
-     - The headroom row at ss_hot_rclow (108 mV, CG) and at ss_cold (121 mV, sink).
+     - The headroom row at ss_hot_rclow (107 mV, CG) and at ss_cold (106 mV, the CS at code 0; the sink keeps 125 mV).
+
+   * - R19
+     - The trim range ran out at the hot corners: at ff_hot_rclow every one of 30 mismatch samples chose code 15, and the worst left 1.05 dB in a run with other seeds. The locked mismatch run, at tt alone, never showed it.
+     - high
+     - Revision 3 of the trim range (the plan, section 5.1, and doc/design_notes.rst, section 6), and the locked mismatch run also covers ff_hot_rclow.
+     - imbalance_mc and phase_error_mc at tt and ff_hot_rclow (0.18 dB and 6.95 deg at worst), the project's rows trim_spare and trim_spare_mc (codes 1 to 14: 2 to 10 at the lock corners, 2 to 4 and 7 to 13 in the samples), and ``make trim-codes`` with the crossings (codes 2 to 7).
+   * - R20
+     - The CS noise term is near twice its budget, because the drain noise of nfet_01v8 at 22 uA/um is about twice 4kT gm, and device noise rises by about 1.38 in F - 1 at 85 C.
+     - medium
+     - nf_0g9 and nf_2g45 carry out_of_reach in the lock, with three attempt records (doc/attempts/), and the datasheet accounts for the CS term.
+     - The noise rows at every corner (out of reach, pending), ``make noise-breakdown`` (CS device 0.79 of F - 1 at tt) and the one-device bench ``make cs-noise`` (benches/cs_noise.sp): 1.96 times 4kT gm at 0.9 GHz and 1.80 at 2.45 GHz at 7 mA, 1.48 at a tenth of that density (doc/datasheet.rst, section 8).
+   * - R23
+     - A binary trim widened to 3.2 dB gives steps of 0.70, 0.53 and 0.42 dB at the low codes, cannot keep code 8 at typical, and a CS replica at the centre code lets the CS current move by about 15 percent over the codes, against the CS headroom at ss_hot_rclow.
+     - high
+     - Steps of at most 0.75 dB, four fixed units, doubled switches, a CS replica that copies the trim so that the current holds, n lowered to 2.0 with half-width load units, a 320 um CS cascode and a 1:10 sink replica (doc/design_notes.rst, 6.1 to 6.5). Code 8 lies at the middle of the chosen codes (2 to 13), and, because the steps shrink with the code, 0.6 dB above the middle of the corner spread in dB.
+     - The rows trim_step (0.63 dB at tt, 0.56 dB at ff_hot_rclow), cs_current_codes (2.7 percent at worst over codes 8, 0 and 15), and headroom and headroom_cg_pfet, which the headroom bench now takes at codes 8, 0 and 15 at every corner (106 mV at worst).
+
+R21, R22, R24 and R25 concern the on-chip balance calibration (the plan, section 11), which is not built yet, and have no covering run yet.
 
 2. Not covered yet
 ==================
 
-Every finding has a covering run. Those of R3 (trim range), R4 and R11 (noise at the hot corners) and R17 (RFIN against supply) show the finding still open, and signoff/pending lists them.
+Every finding above R21 has a covering run. Those of R4, R11 and R20 (noise at the hot corners) show the rows still missed, and signoff/pending lists them as out of reach. R21, R22, R24 and R25 wait for the calibration.

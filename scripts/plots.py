@@ -41,7 +41,8 @@ CAPTION       = ("From signoff run signoff/gumbal.toml with gumbal_core extracte
 
 TABLE_LINE    = re.compile(r"^code\s+(\d+): imbalance (\S+) dB, phase error (\S+) deg$")
 FIGURE_LINE   = re.compile(r"^(\w+) = (\S+)$")
-TRIM_FIGURES  = {"code", "imbalance_db", "phase_error_deg", "imbalance_untrimmed_db"}
+TRIM_FIGURES  = {"code", "imbalance_db", "phase_error_deg", "imbalance_untrimmed_db",
+                 "step_max_db"}
 SAMPLE_WHERE  = re.compile(r"^(\w+) sample (\d+)$")
 
 

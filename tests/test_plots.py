@@ -49,7 +49,8 @@ def trim_log(balance):
         lines.append(f"code {code:2d}: imbalance {abs(code - balance) * 0.2:.6f} dB, "
                      f"phase error {0.1 * code:.6f} deg")
     lines += [f"code = {balance}", f"imbalance_db = {0.0:.4f}",
-              f"phase_error_deg = {0.1 * balance:.4f}", "imbalance_untrimmed_db = 0.6000"]
+              f"phase_error_deg = {0.1 * balance:.4f}", "imbalance_untrimmed_db = 0.6000",
+              "step_max_db = 0.2000"]
     return "\n".join(lines) + "\n"
 
 

@@ -2,7 +2,7 @@
 
 Gumbal is an inductorless noise-cancelling balun LNA in SKY130 for the receiver of a wearable sensor-node radio. It takes a single-ended 50 ohm antenna from 868 MHz to 2.45 GHz and drives a mixer differentially. A cascoded common-gate (CG) stage matches the input and gives the non-inverting output, and a cascoded common-source (CS) stage senses the same node and gives the inverting output. With the CS path gain equal to the CG path gain, the CG device's noise cancels in the difference while the signal adds. The CS degeneration is a 4-bit binary trim that balances the outputs. AC-coupled source followers drive the two 200 fF mixer inputs. The signal path uses nfet_01v8 only, at 1.8 V and without forward body bias.
 
-This release carries revision 2 of the input stage: a replica in the bias cell holds RFIN at the sink's drop plus its saturation voltage and margin, independent of the CG gate-source voltage, and the CG is cascoded with its gate at VDD. The core (gumbal_core) is drawn in Magic and every row is signed off with it extracted. The bias cell and the followers are still schematics with estimated wire loads.
+This release carries revision 2 of the input stage and revision 3 of the trim range. In the input stage a replica in the bias cell holds RFIN at the sink's drop plus its saturation voltage and margin, independent of the CG gate-source voltage, and the CG is cascoded with its gate at VDD. The trim range is sized at the worst corner: four fixed degeneration units, switches of 120 um a unit weight, a CS replica that copies the trim so that the CS current holds over the codes, and a 1:10 sink replica whose mismatch no longer sets the spread of the balance point. Every lock corner, crossing and locked mismatch sample chooses a code from 2 to 13. The core (gumbal_core) is drawn in Magic and every row is signed off with it extracted. The bias cell and the followers are still schematics with estimated wire loads.
 
 ## 1. Block diagram
 
@@ -11,23 +11,24 @@ The three leaf cells and their bias lines are connected as follows.
 ```
               VDD                                  VDD
                |                                    |
-          Rcg 240 (7 units)                    Rcs 112 (15 units)
+          Rcg 240 (14 units)                   Rcs 120 (28 units)
                |                                    |
                +-- CGOUT --||-- follower -- OUTP    +-- CSOUT --||-- follower -- OUTN
-               |                                    |   (Ceq 200 fF)
-    CGCAS --| cascode 120/0.15            CASBIAS --| cascode 240/0.15
+               |                                    |   (Ceq 80 fF)
+    CGCAS --| cascode 120/0.15            CASBIAS --| cascode 320/0.15
                |                                    |
    CGBIAS --| CG 200/0.15                           |
                |                                    |
   RFIN --------+-------||------ CSGATE ----------| CS 320/0.15
                |      5 pF        |                 |
- SINKBIAS --| sink 100/0.15       20k               +-- degeneration, 34 ohm units
-               |                CSBIAS                  (TRIM3..TRIM0)
+ SINKBIAS --| sink 100/0.15       20k               +-- degeneration, 34 ohm units,
+               |                CSBIAS                  4 fixed, 1/2/4/8 switched (TRIM3..TRIM0)
               155
 
    gumbal_bias: weak-inversion constant-gm core with start-up, CG gate and
-                input-level replica, sink, CS, cascode and follower replicas,
-                IBIAS mirror, enable inverters, RC filter on every bias line
+                input-level replica, sink replica (1:10), CS replica with a
+                1:40 copy of the trim, cascode and follower replicas, IBIAS
+                mirror, enable inverters, RC filter on every bias line
 ```
 
 ## 2. Pins
@@ -36,7 +37,7 @@ The top cell `gumbal_lna` (lna/gumbal_lna.spice) has these pins, in this order.
 
 | Pin | Direction | Description |
 |---|---|---|
-| RFIN | input | RF input, biased inside at 0.36 to 0.50 V over the lock corners (0.45 V at typical), so it must be AC-coupled |
+| RFIN | input | RF input, biased inside at 0.36 to 0.51 V over the lock corners (0.45 V at typical), so it must be AC-coupled |
 | OUTP | output | non-inverting output (CG path), 200 fF mixer load |
 | OUTN | output | inverting output (CS path), 200 fF mixer load |
 | IBIAS | input | 20 uA reference current, sunk into the IP, sets the follower current |
@@ -49,30 +50,33 @@ A source with a DC path to ground would steal the CG current, so every testbench
 
 ## 3. Results
 
-The following figures come from `signoff run signoff/gumbal.toml` with gumbal_core extracted (Magic capacitance extraction, fingers merged and resistor contact heads added by `make extract`) and gumbal_bias and gumbal_sf as schematics. The two model rows come from the behavioural model (model/gumbal_lna.sv) in Icarus, with its parameters fitted at the same corner from those netlists. Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses at each corner, and the mismatch figures are the worst of 30 fixed-seed samples at tt. The last two rows are the project's own headroom rows.
+The following figures come from `signoff run signoff/gumbal.toml` with gumbal_core extracted (Magic capacitance extraction, fingers merged and resistor contact heads added by `make extract`) and gumbal_bias and gumbal_sf as schematics. The two model rows come from the behavioural model (model/gumbal_lna.sv) in Icarus, with its parameters fitted at the same corner from those netlists. Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses at each corner, and the mismatch figures are the worst of 30 fixed-seed samples at tt and of 30 at ff_hot_rclow. The rows below the transient gain are the project's own.
 
 | Row | Limit | tt | ss_cold | ss_hot_rclow | ff_hot_rclow | ff_hot_rchigh | Status |
 |---|---|---|---|---|---|---|---|
-| Gain, lowest 0.4 to 2.5 GHz (dB) | at least 10 | 15.79 | 15.58 | 15.60 | 13.73 | 13.63 | met |
-| NF at 0.9 GHz (dB) | at most 4.5 | 4.37 | 3.83 | 5.13 | 5.31 | 4.95 | missed at the hot corners |
-| NF at 2.45 GHz (dB) | at most 5.0 | 4.95 | 4.51 | 5.88 | 6.08 | 5.95 | missed at the hot corners |
-| S11, highest 0.4 to 2.5 GHz (dB) | at most -8 | -9.64 | -9.27 | -9.78 | -9.16 | -8.39 | met |
-| Imbalance after trim (dB) | at most 1.0 | 0.01 | 0.06 | 0.04 | 0.37 | 0.00 | met |
-| Imbalance at code 8 (dB) | printed | 0.39 | 0.34 | 0.44 | 0.80 | 0.49 | |
-| Chosen code | | 5 | 5 | 15 | 15 | 15 | |
-| Phase error at chosen code (deg) | at most 10 | 0.46 | 0.48 | 0.65 | 1.46 | 0.15 | met |
-| Imbalance, 30 samples, worst (dB) | at most 1.0 | 0.09 | | | | | met |
-| Phase error, 30 samples, worst (deg) | at most 10 | 1.20 | | | | | met |
-| Supply power (mW) | at most 24 | 22.40 | | | | | met |
-| Model against transistors, gain at 2.45 GHz (dB), model | at most 0.5 | 0.001 | 0.002 | 0.014 | 0.003 | 0.001 | met |
-| Input 1 dB compression at 900 MHz (dBm), model, stretch | at least -15 | -10.36 | -12.53 | -12.17 | -9.21 | -10.14 | met |
-| Transient gain from enable (dB) | at least 10 | 15.85 | 15.65 | 15.67 | 13.79 | 13.71 | met |
-| Lowest real part of port impedances (ohm) | at least 0 | 2.45 | 2.30 | 2.63 | 2.53 | 2.26 | met |
-| Start-up time (us) | at most 5 | 2.57 | 2.18 | 1.92 | 1.80 | 2.29 | met |
-| Smallest Vds - Vdsat (mV) | at least 100 | 161 | 121 | 108 | 157 | 172 | met |
+| Gain, lowest 0.4 to 2.5 GHz (dB) | at least 10 | 15.96 | 15.84 | 15.71 | 13.70 | 13.73 | met |
+| NF at 0.9 GHz (dB) | at most 4.5 | 4.42 | 3.86 | 5.16 | 5.36 | 4.99 | out of reach at the hot corners |
+| NF at 2.45 GHz (dB) | at most 5.0 | 4.97 | 4.50 | 5.89 | 6.11 | 5.94 | out of reach at the hot corners |
+| S11, highest 0.4 to 2.5 GHz (dB) | at most -8 | -9.67 | -9.27 | -9.82 | -9.17 | -8.36 | met |
+| Imbalance after trim (dB) | at most 1.0 | 0.08 | 0.07 | 0.06 | 0.01 | 0.03 | met |
+| Imbalance at code 8 (dB) | printed | 1.17 | 1.39 | 0.20 | 0.11 | 0.65 | |
+| Phase error at chosen code (deg) | at most 10 | 5.70 | 7.22 | 2.79 | 4.32 | 4.65 | met |
+| Imbalance, 30 samples, worst (dB) | at most 1.0 | 0.18 | | | 0.06 | | met |
+| Phase error, 30 samples, worst (deg) | at most 10 | 6.95 | | | 5.28 | | met |
+| Supply power (mW) | at most 24 | 22.58 | | | | | met |
+| Model against transistors, gain at 2.45 GHz (dB), model | at most 0.5 | 0.001 | 0.001 | 0.013 | 0.003 | 0.001 | met |
+| Input 1 dB compression at 900 MHz (dBm), model, stretch | at least -15 | -10.46 | -12.80 | -12.70 | -9.45 | -10.45 | met |
+| Transient gain from enable (dB) | at least 10 | 16.01 | 15.89 | 15.78 | 13.76 | 13.78 | met |
+| Lowest real part of port impedances (ohm) | at least 0 | 2.45 | 2.29 | 2.65 | 2.51 | 2.24 | met |
+| Start-up time (us) | at most 5 | 2.86 | 3.26 | 2.21 | 2.21 | 3.21 | met |
+| Smallest Vds - Vdsat at codes 8, 0 and 15 (mV) | at least 100 | 124 | 106 | 107 | 115 | 129 | met |
 | CG gate replica pfet Vds - Vdsat (mV) | at least 150 | 475 | 358 | 175 | 247 | 294 | met |
+| CS current over codes 8, 0 and 15 (%) | at most 10 | 0.6 | 0.3 | 1.7 | 0.3 | 2.7 | met |
+| Largest trim step (dB) | at most 0.75 | 0.63 | | | 0.56 | | met |
+| Chosen code | 1 to 14 | 3 | 2 | 10 | 9 | 4 | met |
+| Chosen code, 30 samples | 1 to 14 | 2 to 4 | | | 7 to 13 | | met |
 
-The noise rows miss their limits at the three hot corners, and signoff/pending lists both with these figures, the four recorded attempts and the blocking term (doc/design_notes.rst, section 5). The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, and a core gain of 14.9 to 17.3 dB at 2.45 GHz on ideal bias lines (benches/core.sp). The trim range and RFIN's supply dependence, two findings of the design review, also stay open there. `make check` prints the whole pending list. The datasheet, doc/datasheet.rst, gives the operating point per corner, the noise breakdown by device, the trim codes at every corner and crossing, the model and its fit, plots, and the changes from the reference design. The drawn core is shown below (doc/gumbal_core_layout.png, 164.1 x 136.1 um).
+The noise rows miss their limits at the three hot corners. The lock records them as out of reach with three attempt records (doc/attempts/), and signoff/pending lists both with these figures, so `signoff run` ends in SIGNOFF OPEN for this configuration. The blocking term is the CS device, whose drain noise at its 22 uA/um is 1.96 times 4kT gm at 0.9 GHz (`make cs-noise`). Over the six crossings of the specification's ranges (`make crossings`) the trim chooses codes 2 to 7, and every row but the noise rows is met. The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught and a core gain of 14.4 to 17.6 dB at 2.45 GHz on ideal bias lines (benches/core.sp). `make check` prints the pending list. The datasheet, doc/datasheet.rst, gives the operating point per corner, the noise breakdown by device, the trim codes at every corner and crossing, the model and its fit, plots, and the changes from the reference design. The drawn core is shown below (doc/gumbal_core_layout.png, 159.5 x 139.3 um).
 
 ![gumbal_core layout](doc/gumbal_core_layout.png)
 
@@ -96,10 +100,11 @@ The other targets are the following.
 | `make crossings` | the ac, noise, trim, startup, headroom and model benches at the six crossings of scripts/crossings.toml, outside CI |
 | `make trim-codes` | the chosen trim codes of the last sign-off run and of the crossings |
 | `make noise-breakdown` | the share of F - 1 of each device group at tt, with the core extracted |
+| `make cs-noise` | the drain noise of the CS device alone at its bias, over 4kT gm, at 27 and 85 C |
 | `make plots` | redraws the doc/plot_*.png plots from the last whole sign-off run |
 | `make model-sweeps` | the model at every lock corner of the last sign-off run, with a 0.05 dB power sweep and the imbalance at every code |
 
-`.ci/run` installs what CI needs and calls `make check`. Only pytest and matplotlib (for the tests of `make plots`) are taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model. On this machine `.ci/run` took 5 min 35 s of wall time on 8 cores, in a clean clone with an empty HOME.
+`.ci/run` installs what CI needs and calls `make`, then `make check`. Only pytest and matplotlib (for the tests of `make plots`) are taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model. On this machine `.ci/run` took 5 min 35 s of wall time on 8 cores, in a clean clone with an empty HOME.
 
 ## 5. Tree
 
