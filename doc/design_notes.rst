@@ -400,3 +400,5 @@ The first ``make model-sweeps`` failed at every corner, because it took the last
 -------------------------
 
 tests/faults/rcg_units.patch draws and netlists R_cg with six units instead of seven, so LVS still passes. A first choice swapped the CS gate and CS cascode bias lines at the core instance, which dropped the CS-path gain at 2.45 GHz from 12.6 to -16.0 dB at tt. That failed the gain row at ff_hot_rclow (8.62 dB) but left the OUTN path with no low-pass response, so the model bench stopped instead of fitting it, and the fault did not move a model figure. R_cs with seventeen units instead of fifteen was tried next and left the trimmed imbalance at 0.87 dB at ff_hot_rclow, inside the row. With six R_cg units the trim search leaves 1.20 dB at ff_hot_rclow, so the imbalance row fails, and at tt the model's OUTP gain at code 8 moves from +3.854 to +4.464 (+1.27 dB), its drain pole from 4.58 to 3.67 GHz and its 1 dB point from -10.36 to -10.61 dBm.
+
+The wider range of revision 3 balances a one-unit slip of R_cg, so the fault was redrawn for the half-width units of section 6.3 as the slip that they invite: R_cg keeps the seven units of revision 2, 480 ohm in place of 240 ohm. On a patched copy at tt the trim search then ends at code 15 with 1.22 dB left, and the model's OUTP gain at code 8 moves from +3.84 to +7.34, its drain pole from 4.10 to 1.98 GHz and its 1 dB point from -10.46 to -13.38 dBm (``signoff sim`` of the trim and model benches on the copy, core extracted).
