@@ -1,6 +1,6 @@
-=========================
+==========================
 Gumbal Balun LNA Datasheet
-=========================
+==========================
 
 1. Description
 ==============
@@ -33,23 +33,25 @@ The three leaf cells and their bias lines are connected as follows.
 
                 VDD                                  VDD
                  |                                    |
-            Rcg 240 (7 units)                    Rcs 112 (15 units)
+     Rcg 240 (14 half-width units)        Rcs 120 (28 half-width units)
                  |                                    |
                  +-- CGOUT --||-- follower -- OUTP    +-- CSOUT --||-- follower -- OUTN
-                 |                                    |   (Ceq 200 fF)
-      CGCAS --| cascode 120/0.15            CASBIAS --| cascode 240/0.15
+                 |                                    |   (Ceq about 80 fF)
+      CGCAS --| cascode 120/0.15            CASBIAS --| cascode 320/0.15
                  |                                    |
      CGBIAS --| CG 200/0.15                           |
                  |                                    |
     RFIN --------+-------||------ CSGATE ----------| CS 320/0.15
                  |      5 pF        |                 |
-   SINKBIAS --| sink 100/0.15       20k               +-- degeneration, 34 ohm units
-                 |                CSBIAS                  (TRIM3..TRIM0)
-                155
+   SINKBIAS --| sink 100/0.15       20k               +-- degeneration, 34 ohm units,
+                 |                CSBIAS                  4 fixed and 1/2/4/8 switched
+                155                                       (TRIM3..TRIM0)
 
      gumbal_bias: weak-inversion constant-gm core with start-up, CG gate and
-                  input-level replica, sink, CS, cascode and follower replicas,
-                  IBIAS mirror, enable inverters, RC filter on every bias line
+                  input-level replica, 1:10 sink replica, CS replica with a
+                  1:40 copy of the degeneration switched by TRIM3..TRIM0,
+                  cascode and follower replicas, IBIAS mirror, enable
+                  inverters, RC filter on every bias line
 
 3. Pins
 =======
@@ -65,7 +67,7 @@ The top cell ``gumbal_lna`` (lna/gumbal_lna.spice) has the following pins, in th
      - Description
    * - RFIN
      - input
-     - RF input, biased inside at 0.36 to 0.50 V over the lock corners, so it must be AC-coupled
+     - RF input, biased inside at 0.36 to 0.51 V over the lock corners, so it must be AC-coupled
    * - OUTP
      - output
      - non-inverting output (CG path)
@@ -196,7 +198,7 @@ The five lock corners are the following. R and C name the kit's resistor and cap
      - 85 C
      - high
 
-The table below gives every row of the specification at each lock corner, from one whole run of ``signoff run signoff/gumbal.toml`` (mark X, model rows M). Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses, and the untrimmed imbalance is printed beside the trimmed one.
+The table below gives every row of the specification and the project's trim and CS current rows at each lock corner, from one whole run of ``signoff run signoff/gumbal.toml`` on revision 3 of the trim range (spec/values.csv, mark X, model rows M). Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses, and the untrimmed imbalance is printed beside the trimmed one. The headroom rows are in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -214,79 +216,97 @@ The table below gives every row of the specification at each lock corner, from o
    * - Gain, lowest 0.4 to 2.5 GHz (dB)
      - at least 10
      - X
-     - 15.79
-     - 15.58
-     - 15.60
+     - 15.96
+     - 15.84
+     - 15.71
+     - 13.70
      - 13.73
-     - 13.63
      - met
    * - NF at 0.9 GHz (dB)
      - at most 4.5
      - X
-     - 4.37
-     - 3.83
-     - 5.13
-     - 5.31
-     - 4.95
-     - missed at three corners
+     - 4.42
+     - 3.86
+     - 5.16
+     - 5.36
+     - 4.99
+     - out of reach, missed at three corners
    * - NF at 2.45 GHz (dB)
      - at most 5.0
      - X
-     - 4.95
-     - 4.51
-     - 5.88
-     - 6.08
-     - 5.95
-     - missed at three corners
+     - 4.97
+     - 4.50
+     - 5.89
+     - 6.11
+     - 5.94
+     - out of reach, missed at three corners
    * - S11, highest 0.4 to 2.5 GHz (dB)
      - at most -8
      - X
-     - -9.64
+     - -9.67
      - -9.27
-     - -9.78
-     - -9.16
-     - -8.39
+     - -9.82
+     - -9.17
+     - -8.36
      - met
    * - Imbalance after trim (dB)
      - at most 1.0
      - X
-     - 0.01
+     - 0.08
+     - 0.07
      - 0.06
-     - 0.04
-     - 0.37
-     - 0.00
+     - 0.01
+     - 0.03
      - met
    * - Imbalance at code 8 (dB)
      - printed
      - X
-     - 0.39
-     - 0.34
-     - 0.44
-     - 0.80
-     - 0.49
+     - 1.17
+     - 1.39
+     - 0.20
+     - 0.11
+     - 0.65
      -
-   * - Chosen code
-     -
+   * - Chosen code, with a spare code at each end (trim_spare)
+     - 1 to 14
      - X
-     - 5
-     - 5
-     - 15
-     - 15
-     - 15
+     - 3
+     - 2
+     - 10
+     - 9
+     - 4
+     - met
+   * - Largest step between neighbouring codes (trim_step, dB)
+     - at most 0.75
+     - X
+     - 0.63
      -
+     -
+     - 0.56
+     -
+     - met
    * - Phase error at the chosen code (deg)
      - at most 10
      - X
-     - 0.46
-     - 0.48
-     - 0.65
-     - 1.46
-     - 0.15
+     - 5.70
+     - 7.22
+     - 2.79
+     - 4.32
+     - 4.65
+     - met
+   * - CS current spread over codes 8, 0 and 15 (cs_current_codes, %)
+     - at most 10
+     - X
+     - 0.64
+     - 0.25
+     - 1.72
+     - 0.34
+     - 2.69
      - met
    * - Supply power (mW)
      - at most 24
      - X
-     - 22.40
+     - 22.58
      -
      -
      -
@@ -296,66 +316,74 @@ The table below gives every row of the specification at each lock corner, from o
      - at most 0.5
      - M
      - 0.001
-     - 0.002
-     - 0.014
+     - 0.001
+     - 0.013
      - 0.003
      - 0.001
      - met
    * - Transient gain from enable (dB)
      - at least 10
      - X
-     - 15.85
-     - 15.65
-     - 15.67
-     - 13.79
-     - 13.71
+     - 16.01
+     - 15.89
+     - 15.78
+     - 13.76
+     - 13.78
      - met
    * - Lowest real part of port impedances (ohm)
      - at least 0
      - X
      - 2.45
-     - 2.30
-     - 2.63
-     - 2.53
-     - 2.26
+     - 2.29
+     - 2.65
+     - 2.51
+     - 2.24
      - met
    * - Start-up time (us)
      - at most 5
      - X
-     - 2.57
-     - 2.18
-     - 1.92
-     - 1.80
-     - 2.29
+     - 2.86
+     - 3.26
+     - 2.21
+     - 2.21
+     - 3.21
      - met
 
-Supply power is specified at tt only. The model row compares the model's differential gain at 2.45 GHz with the transistors' at every code and gives the largest difference (section 10).
+Supply power is specified at tt only. The trim step row is held at tt and ff_hot_rclow, where the balance point sits at the large and at the small steps, and the steps at the other corners are given in section 9. The model row compares the model's differential gain at 2.45 GHz with the transistors' at every code and gives the largest difference (section 10).
 
 6.2 Mismatch
 ------------
 
-The mismatch run takes 30 fixed-seed samples at tt, with the trim search run on each sample (mark X). Every sample meets both rows.
+The mismatch run takes 30 fixed-seed samples at tt and 30 at ff_hot_rclow, with the trim search run on each sample (mark X, same sign-off run). Every sample meets every row. The worst figures and their samples are the following.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 16 20 20
+   :widths: 36 14 25 25
 
    * - Row
      - Limit
-     - Worst of 30
-     - Where
+     - tt, worst of 30
+     - ff_hot_rclow, worst of 30
    * - Imbalance after trim (dB)
      - at most 1.0
-     - 0.09
-     - sample 8
+     - 0.18 (sample 2)
+     - 0.06 (sample 26)
    * - Phase error at the chosen code (deg)
      - at most 10
-     - 1.20
-     - sample 20
+     - 6.95 (sample 12)
+     - 5.28 (sample 12)
+   * - Chosen codes (trim_spare_mc)
+     - 1 to 14
+     - 2 to 4
+     - 7 to 13
    * - Imbalance at code 8 (dB)
      - printed
-     - 0.91
-     - sample 20
+     - 1.50 (sample 25)
+     - 0.43 (sample 11)
+   * - Largest step between neighbouring codes (dB)
+     - printed
+     - 0.71 (sample 13)
+     - 0.61 (sample 13)
 
 6.3 Stretch rows
 ----------------
@@ -377,33 +405,33 @@ The stretch rows gate nothing. Their figures are the following.
    * - Input 1 dB compression at 900 MHz (dBm)
      - at least -15
      - M
-     - -10.36
-     - -12.53
-     - -12.17
-     - -9.21
-     - -10.14
+     - -10.46
+     - -12.80
+     - -12.70
+     - -9.45
+     - -10.45
    * - NF at 0.9 GHz at typical (dB)
      - at most 3.5
      - X
-     - 4.37
+     - 4.42
      -
      -
      -
      -
 
-The compression point is met at every corner. The typical noise figure misses its goal by 0.87 dB.
+The compression point is met at every corner. The typical noise figure misses its goal by 0.92 dB.
 
 6.4 Rows not met
 ----------------
 
-Both noise rows are missed at the three hot lock corners, and signoff/pending carries them. The best figures are the X figures of section 6.1, from the fourth recorded attempt on revision 2 of the input stage (doc/design_notes.rst, section 5). The blocking term is the CS device, which gives 0.76 of F - 1 at tt and 0.9 GHz against 0.45 budgeted (section 8). At 85 C the device noise rises by about 1.2 times while the source stays at 290 K. The CS transconductance cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh and more current breaks the CS headroom at ss_hot_rclow. Closing the rows needs a change of architecture or of the power and input-capacitance budgets.
+Both noise rows are missed at the three hot lock corners. They carry out_of_reach in the locked limits, with three attempt records in doc/attempts/ (noise_first_cut.rst, noise_revision2_schematic.rst and noise_revision2_extracted.rst), and signoff/pending holds these two rows alone. The best figures are the X figures of section 6.1. Against revision 2 they rose by 0.03 to 0.05 dB at 0.9 GHz and moved by -0.01 to +0.03 dB at 2.45 GHz. At tt and 0.9 GHz the CS device and the larger degeneration at code 8 each add about 0.03 to F - 1 against revision 2.
 
-Two findings of the design review also stay open in signoff/pending, although every row that they bear on is met. The trim search chooses code 15, the end of the range, at three lock corners and at two crossings, and spans -1.12 dB below the balance point at tt against -1.5 dB (section 9). RFIN moves 38 to 58 mV from 1.62 to 1.98 V, and three recorded attempts to hold it were not kept (doc/design_review.rst, R17).
+The blocking term is the CS device, which gives 0.79 of F - 1 at tt and 0.9 GHz against 0.45 budgeted (section 8). Its drain noise is near twice 4kT gm at the circuit's current density, and at 85 C it rises with the absolute temperature, about 1.2 times, while the source stays at 290 K. The CS transconductance cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.36 dB) and more current breaks the CS headroom at ss_hot_rclow. Closing the rows needs a change of architecture or of the power and input-capacitance budgets.
 
 7. Operating point
 ==================
 
-The headroom bench (benches/headroom.sp) reads the operating point at the end of a 6 us transient from enable, because a failed operating point can fall back silently to a transient one. The figures below come from ``signoff sim signoff/gumbal.toml headroom`` at each lock corner with the core extracted (mark X, same netlists as the sign-off run). The CG and CS currents are read from probe copies of the core devices driven by their terminal voltages, and the supply power includes the followers and the bias.
+The headroom bench (benches/headroom.sp) reads the operating point at the end of a 6 us transient from enable, because a failed operating point can fall back silently to a transient one. It reads it at trim codes 8, 0 and 15 in turn and prints every device margin as "margin CODE NAME VALUE V" and the smallest one with its device and code. The figures below come from the headroom runs of ``signoff run signoff/gumbal.toml`` at each lock corner (mark X). The CG and CS currents are read from probe copies of the core devices driven by their terminal voltages, and the supply power includes the followers and the bias. Currents, RFIN and power are at code 8.
 
 .. list-table::
    :header-rows: 1
@@ -417,34 +445,52 @@ The headroom bench (benches/headroom.sp) reads the operating point at the end of
      - ff_hot_rchigh
    * - RFIN level (V)
      - 0.448
-     - 0.357
-     - 0.503
-     - 0.504
-     - 0.491
+     - 0.358
+     - 0.502
+     - 0.505
+     - 0.493
    * - CG current (mA)
-     - 1.16
-     - 0.88
-     - 1.46
-     - 1.43
-     - 1.09
+     - 1.15
+     - 0.87
+     - 1.48
+     - 1.40
+     - 1.06
    * - CS current (mA)
-     - 6.97
-     - 5.37
+     - 6.99
+     - 5.39
      - 8.57
-     - 8.00
-     - 5.95
+     - 8.02
+     - 6.00
+   * - CS current at codes 0 and 15 (mA)
+     - 6.95, 7.00
+     - 5.40, 5.40
+     - 8.44, 8.58
+     - 8.02, 8.00
+     - 6.14, 5.98
    * - Current of each follower (mA)
      - 1.97
      - 1.92
      - 1.92
      - 1.91
      - 1.97
-   * - Smallest Vds - Vdsat (mV)
-     - 161
-     - 121
-     - 108
-     - 157
-     - 172
+   * - Smallest Vds - Vdsat at code 8 (mV)
+     - 161, CS replica
+     - 125, CG sink
+     - 107, CG
+     - 161, CS
+     - 175, CS
+   * - Smallest Vds - Vdsat at code 0 (mV)
+     - 124, CS
+     - 106, CS
+     - 107, CG
+     - 115, CS
+     - 129, CS
+   * - Smallest Vds - Vdsat at code 15 (mV)
+     - 166, CG sink
+     - 125, CG sink
+     - 107, CG
+     - 169, CG sink
+     - 181, CG sink
    * - CG gate replica pfet Vds - Vdsat (mV)
      - 475
      - 358
@@ -452,18 +498,63 @@ The headroom bench (benches/headroom.sp) reads the operating point at the end of
      - 247
      - 294
    * - Supply power (mW)
-     - 22.40
-     - 16.84
-     - 23.19
-     - 22.23
-     - 18.37
+     - 22.58
+     - 16.95
+     - 23.39
+     - 22.41
+     - 18.55
 
-The smallest margin and the pfet margin are the project's own rows (at least 100 mV and 150 mV) in signoff/gumbal.toml, and both are met at every corner. The smallest margin is that of the CS device at tt and ff_hot_rclow, of the CG sink at ss_cold and ff_hot_rchigh, and of the CG device at ss_hot_rclow.
+The smallest margin and the pfet margin are the project's own rows (at least 100 mV and 150 mV, over codes 8, 0 and 15) in signoff/gumbal.toml, and both are met at every corner. The smallest margin is that of the CS device at code 0 at four corners, because the larger degeneration raises its source, and that of the CG device at ss_hot_rclow, where it does not depend on the code. The CS replica in gumbal_bias copies the trim, so the CS current moves by 2.7 percent at worst over the three codes (ff_hot_rchigh).
+
+The same bench was run at both supply ends by ``signoff sim signoff/gumbal.toml headroom --corner C --at vdd=1.62,1.98`` at each lock corner, on the same netlists (mark X). RFIN and the smallest margin over codes 8, 0 and 15 are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 14 16 16
+
+   * - Corner
+     - RFIN at 1.62 V (V)
+     - RFIN at 1.98 V (V)
+     - RFIN change (mV)
+     - Smallest margin at 1.62 V (mV)
+     - Smallest margin at 1.98 V (mV)
+   * - tt
+     - 0.426
+     - 0.469
+     - 44
+     - 112
+     - 129
+   * - ss_cold
+     - 0.358
+     - 0.396
+     - 38
+     - 106
+     - 121
+   * - ss_hot_rclow
+     - 0.502
+     - 0.544
+     - 42
+     - 107
+     - 139
+   * - ff_hot_rclow
+     - 0.505
+     - 0.563
+     - 57
+     - 115
+     - 146
+   * - ff_hot_rchigh
+     - 0.493
+     - 0.548
+     - 55
+     - 129
+     - 155
+
+The headroom rows hold at both supply ends at every lock corner, with 106 mV at worst at 1.62 V, so the remaining supply dependence of RFIN leaves no row unmet.
 
 8. Noise
 ========
 
-The noise figure comes from .noise with a noiseless 50 ohm source and F = 1 + inoise^2/(4 k 290 K Rs), which is the noise figure with the source at 290 K at every corner. The breakdown below is from ``make noise-breakdown`` at tt with the core extracted (benches/noise_devices.sp and scripts/noise_breakdown.tcl). It gives each device group's share of F - 1 at code 8, and the shares add up to F - 1 within 1 percent. Extracted core devices are grouped by the nets on their terminals.
+The noise figure comes from .noise with a noiseless 50 ohm source and F = 1 + inoise^2/(4 k 290 K Rs), which is the noise figure with the source at 290 K at every corner. The breakdown below is from ``make noise-breakdown`` at tt with the core extracted (benches/noise_devices.sp and scripts/noise_breakdown.tcl, mark X). It gives each device group's share of F - 1 at code 8, and the shares add up to F - 1 within 1 percent. Extracted core devices are grouped by the nets on their terminals.
 
 .. list-table::
    :header-rows: 1
@@ -475,97 +566,114 @@ The noise figure comes from .noise with a noiseless 50 ohm source and F = 1 + in
      - F - 1 at 2.45 GHz
      - Share
    * - CS device
-     - 0.763
-     - 44.0 %
-     - 0.703
-     - 33.1 %
+     - 0.792
+     - 44.8 %
+     - 0.758
+     - 35.4 %
    * - Followers
-     - 0.195
-     - 11.2 %
-     - 0.320
-     - 15.1 %
+     - 0.187
+     - 10.6 %
+     - 0.308
+     - 14.4 %
    * - R_cg
-     - 0.211
-     - 12.2 %
-     - 0.263
-     - 12.3 %
-   * - CG device
-     - 0.031
-     - 1.8 %
-     - 0.184
-     - 8.6 %
+     - 0.202
+     - 11.4 %
+     - 0.243
+     - 11.4 %
    * - Sink resistor
      - 0.181
-     - 10.5 %
+     - 10.3 %
      - 0.180
-     - 8.5 %
+     - 8.4 %
+   * - CG device
+     - 0.025
+     - 1.4 %
+     - 0.143
+     - 6.7 %
+   * - Degeneration
+     - 0.117
+     - 6.6 %
+     - 0.112
+     - 5.2 %
    * - CG sink
      - 0.105
-     - 6.1 %
+     - 6.0 %
      - 0.109
      - 5.1 %
    * - R_cs
-     - 0.084
-     - 4.9 %
-     - 0.087
-     - 4.1 %
-   * - Degeneration
-     - 0.092
-     - 5.3 %
      - 0.086
-     - 4.0 %
+     - 4.8 %
+     - 0.091
+     - 4.2 %
    * - CG cascode
-     - 0.011
+     - 0.010
      - 0.6 %
-     - 0.085
-     - 4.0 %
-   * - Follower bias, follower sinks, CS cascode, trim switches and the rest
-     - 0.062
-     - 3.5 %
-     - 0.111
-     - 5.2 %
+     - 0.078
+     - 3.6 %
+   * - CS cascode, follower bias, follower sinks, trim switches and the rest
+     - 0.061
+     - 3.4 %
+     - 0.117
+     - 5.5 %
    * - Total F - 1
-     - 1.734
+     - 1.767
      -
-     - 2.127
+     - 2.138
      -
    * - NF
-     - 4.37 dB
+     - 4.42 dB
      -
-     - 4.95 dB
+     - 4.97 dB
      -
 
-The CG device cancels to 1.8 percent of F - 1 at 0.9 GHz. At 2.45 GHz the CG path's extra delay leaves more of its noise in the difference, and the drain poles lower the gain ahead of the followers, so their share grows. Noise figure against frequency at each corner is in section 12.
+The CG device cancels to 1.4 percent of F - 1 at 0.9 GHz. At 2.45 GHz the CG path's extra delay leaves more of its noise in the difference, and the drain poles lower the gain ahead of the followers, so their share grows. Noise figure against frequency at each corner is in section 12.
+
+The CS term at tt and 0.9 GHz can be followed from its parts. ``make cs-noise`` (benches/cs_noise.sp, tt models, mark S) runs a lone copy of the CS device (320 um, L = 0.15 um) at the circuit's 7 mA, its Vds of 0.29 V and its source drop. Its drain noise is 1.96 times 4kT gm at 0.9 GHz and 1.80 at 2.45 GHz, of which 1.68 is white and the rest flicker. At 0.7 mA the factor is 1.48 (1.44 at 2.45 GHz), and at 85 C and 7 mA it is 1.97. Over gm Rs (73.9 mS and 50 ohm) the factor of 1.96 gives 0.531. The 5 pF DC block and the CS input form a divider with a ratio k of 0.904 into the CS gate at 0.9 GHz (cs_gate_ratio_0g9 from ``signoff sim signoff/gumbal.toml ac --corner tt``, mark X), and 1/k^2 = 1.224 raises the term to 0.650. The breakdown gives 0.792, which leaves a factor of 1.22 that the run does not split. Two contributors are estimated. The CS path at code 8 is about 1.1 dB stronger than the CG path, because tt balances at code 3, which weights the CS noise by (2 A_cs/(A_cg + A_cs))^2, about 1.14. Rin of 49 ohm against Rs weights it by \|(Rs + Zin)/(2 Zin)\|^2, about 1.0 to 1.05.
 
 9. Trim
 =======
 
-The CS degeneration is a fixed branch of seven 34 ohm res_generic_po units in parallel with four binary branches of 1, 2, 4 and 8 units, each in series with an NMOS switch of 60 um per unit. Each unit is 16 ohm of body and 18 ohm of contact heads. A TRIM bit at 1 turns its branch on, so a higher code lowers R_deg and raises the CS-path gain. The CS gate replica carries the code 8 network, so the code moves the CS current only slightly. Each switch gate is fed through 20 kohm with 0.5 pF to VSS.
+The CS degeneration is a fixed branch of four 34 ohm res_generic_po units in parallel with four binary branches of 1, 2, 4 and 8 units, each in series with an NMOS switch of 120 um per unit weight in 10 um fingers. Each unit is 16 ohm of body and 18 ohm of contact heads. A TRIM bit at 1 turns its branch on, so a higher code lowers R_deg and raises the CS-path gain. Each switch gate is fed through 20 kohm with 0.5 pF to VSS.
 
-The trim search (trim/search.py, ``make trim``) steps the word through all 16 codes with ``alter`` on one mismatch draw and chooses the code with the smallest imbalance at 2.45 GHz. The chosen codes are the following, from the sign-off run at the lock corners and in the mismatch run, and from ``make crossings`` at the six crossings of the specification's ranges (``make trim-codes`` prints the same table).
+The CS replica in gumbal_bias copies the whole network at 1:40, with a fixed branch of 340 ohm, branches of 1360/k ohm and switches of 3, 6, 12 and 24 um, and its switch gates take the TRIM pins directly. The CS gate therefore follows the code and the CS current does not, which the cs_current_codes row checks (2.7 percent at worst at the lock corners, section 7, and 8.3 percent at ff, 1.98 V, -20 C, low R and C in ``make crossings``).
+
+The trim search (trim/search.py, ``make trim``) steps the word through all 16 codes with ``alter`` on one mismatch draw and chooses the code with the smallest imbalance at 2.45 GHz. It also prints step_max_db, the largest change of the signed imbalance (OUTP over OUTN in dB) between neighbouring codes. The chosen codes are the following, from the sign-off run at the lock corners and in both mismatch runs, and from ``make crossings`` at the six crossings of the specification's ranges, all with the core extracted (mark X). ``make trim-codes`` prints the same table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 28 28
+   :widths: 28 10 16 24 22
 
    * - Runs
      - Codes
+     - Spare codes below and above
      - Largest code 8 imbalance
      - Largest imbalance at the chosen code
-   * - Lock corners (X)
-     - 5 to 15
-     - 0.80 dB (ff_hot_rclow)
-     - 0.37 dB (ff_hot_rclow)
-   * - 30 mismatch samples at tt (X)
-     - 2 to 8
-     - 0.91 dB (sample 20)
-     - 0.09 dB (sample 8)
-   * - Six crossings (X)
-     - 4 to 15
-     - 1.09 dB (ff, 1.98 V, -20 C, low R and C)
-     - 0.56 dB (ff, 1.98 V, -20 C, low R and C)
+   * - Lock corners
+     - 2 to 10
+     - 2, 5
+     - 1.39 dB (ss_cold)
+     - 0.08 dB (tt)
+   * - 30 mismatch samples at tt
+     - 2 to 4
+     - 2, 11
+     - 1.50 dB (sample 25)
+     - 0.18 dB (sample 2)
+   * - 30 mismatch samples at ff_hot_rclow
+     - 7 to 13
+     - 7, 2
+     - 0.43 dB (sample 11)
+     - 0.06 dB (sample 26)
+   * - Six crossings
+     - 2 to 7
+     - 2, 8
+     - 1.47 dB (tt, 1.98 V, -20 C)
+     - 0.09 dB (ss, 1.62 V, 85 C, high R and C)
 
-At tt the balance point is code 5. Codes 15 and 0 give +0.96 dB and -1.12 dB of CS-path gain about it, and the largest step is 0.29 dB (code 0 to 1). Code 15 is chosen at ss_hot_rclow, ff_hot_rclow and ff_hot_rchigh and at both ff, 1.98 V, -20 C crossings, where the CS-path gain falls against the CG path's, so no code stays spare above, and the span below the balance point falls short of the -1.5 dB that the trim range needs. The imbalance row is met everywhere. The corner spread comes from the bias: the constant-gm core holds the CG transconductance near 1/R, while the lightly degenerated CS runs near velocity saturation and its transconductance does not follow. Imbalance against code at each corner is in section 12.
+Over all 71 runs the lowest code is 2 and the highest 13, so two codes stay spare at each end. At tt the balance point is code 3. Codes 0 and 15 give +1.42 and -1.85 dB of imbalance (OUTP over OUTN), and the step between neighbouring codes falls from 0.63 dB (code 0 to 1) to 0.07 dB (code 14 to 15), because each code adds the same conductance. The largest step is 0.63 dB at tt and ss_cold, 0.62 dB at ss_hot_rclow and 0.56 dB at ff_hot_rclow and ff_hot_rchigh, 0.69 dB at ff, 1.98 V, -20 C, high R and C, and 0.71 dB in one tt mismatch sample, all within 0.75 dB.
+
+Code 8 is the middle of the chosen codes. In dB it sits 0.6 dB above the middle of the corner spread of the code 8 imbalance (-1.47 to +0.20 dB, OUTP over OUTN), because the steps shrink with the code. For the same reason the mismatch samples spread over few codes at tt and over many at ff_hot_rclow. The corner spread comes from the bias. The constant-gm core holds the CG transconductance near 1/R, while the lightly degenerated CS runs near velocity saturation and its transconductance does not follow.
+
+The phase error at the chosen code is 5.70 deg at tt and 7.22 deg at worst at the lock corners (ss_cold), 6.95 deg in the mismatch samples and 7.8 deg at ff, 1.98 V, -20 C, high R and C, against 1.5 deg at most in revision 2. The junction and overlap capacitance of the off switches bypasses part of the degeneration at 2.45 GHz, so the CS path leads most at the low codes (7.16 deg at code 0 at tt), where tt now balances. Imbalance against code at each corner is in section 12.
 
 10. Behavioural model
 =====================
@@ -581,17 +689,17 @@ model/gumbal_lna.sv is a real-number SystemVerilog model for the chip's simulati
     OUTP = A_p(code) exp(-s tau_p) / ((1 + s / 2 pi fd_p) (1 + s / 2 pi ff_p)) u
     OUTN = A_n(code) exp(-s tau_n) / ((1 + s / 2 pi fd_n) (1 + s / 2 pi ff_n)) u
 
-with a table of the eight path numbers at each of the 16 codes, so the imbalance against code comes from the table. The poles are bilinear first-order sections and the delays are linear interpolation on a sample history. n is white noise from a seeded generator with density sqrt((F - 1) 4 k 290 K Rs) h_in at RFIN, where F is the noise figure at 2.45 GHz, the higher of the two in-band points, and h_in is |V(RFIN)/V(source)| there. EN low gives no output, and an X or Z on EN or TRIM drives NaN onto both outputs. The model stops at time 0 on a missing or garbled parameter file.
+with a table of the eight path numbers at each of the 16 codes, so the imbalance against code comes from the table. The poles are bilinear first-order sections and the delays are linear interpolation on a sample history. n is white noise from a seeded generator with density sqrt((F - 1) 4 k 290 K Rs) h_in at RFIN, where F is the noise figure at 2.45 GHz, the higher of the two in-band points, and h_in is \|V(RFIN)/V(source)\| there. EN low gives no output, and an X or Z on EN or TRIM drives NaN onto both outputs. The model stops at time 0 on a missing or garbled parameter file.
 
 10.2 Fit
 --------
 
-The model bench (model/bench.tcl, the ``model`` bench of signoff/gumbal.toml) runs at the corner that sign-off gives it, on the same netlists as the other rows, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with benches/fixture.spice around the IP. One ngspice deck runs AC from 0.4 to 4.0 GHz at every code, .noise at 2.45 GHz and two 900 MHz tones at -30 and -10 dBm of available source power. For each path and code, the two poles come from a least-squares fit of 1/|H|^2 against f^2 over 0.4 to 4.0 GHz, the gain and its sign from the fitted magnitude and the phase at 0.4 GHz, and the delay from the phase left after the poles. Where the magnitude gives no two real poles, the pair is fitted as a double pole. X_sat is chosen so that the tanh limiter gives the gain drop measured between the two tones, with the small tone's own compression included. The bench writes gumbal_lna.par into its run folder and runs the self-checking testbench model/gumbal_lna_tb.sv in Icarus (``iverilog -g2012 -Wall``, which must print nothing). The testbench checks that EN low gives 0, that two runs on one seed give the same noise and that its variance is within 10 percent, that the gain at 2.45 GHz at each code agrees with the row's equations within 0.01 dB, and that no output is NaN after EN rises. It then sweeps the power at 900 MHz in 0.25 dB steps for the 1 dB point.
+The model bench (model/bench.tcl, the ``model`` bench of signoff/gumbal.toml) runs at the corner that sign-off gives it, on the same netlists as the other rows, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with benches/fixture.spice around the IP. One ngspice deck runs AC from 0.4 to 4.0 GHz at every code, .noise at 2.45 GHz and two 900 MHz tones at -30 and -10 dBm of available source power. For each path and code, the two poles come from a least-squares fit of 1/\|H\|^2 against f^2 over 0.4 to 4.0 GHz, the gain and its sign from the fitted magnitude and the phase at 0.4 GHz, and the delay from the phase left after the poles. Where the magnitude gives no two real poles, the pair is fitted as a double pole. X_sat is chosen so that the tanh limiter gives the gain drop measured between the two tones, with the small tone's own compression included. The bench writes gumbal_lna.par into its run folder and runs the self-checking testbench model/gumbal_lna_tb.sv in Icarus (``iverilog -g2012 -Wall``, which must print nothing). The testbench checks that EN low gives 0, that two runs on one seed give the same noise and that its variance is within 10 percent, that the gain at 2.45 GHz at each code agrees with the row's equations within 0.01 dB, and that no output is NaN after EN rises. It then sweeps the power at 900 MHz in 0.25 dB steps for the 1 dB point.
 
 10.3 Results
 ------------
 
-The figures below come from the model bench in ``signoff run signoff/gumbal.toml`` (mark M, fitted from the X netlists). The gain error is the largest difference over the 16 codes between the model's differential gain at 2.45 GHz, measured in Icarus, and the transistors' AC gain. The compression fit is the transistors' gain drop from the -30 dBm to the -10 dBm tone.
+The figures below come from the model bench in ``signoff run signoff/gumbal.toml`` (mark M, fitted from the X netlists). The gain error is the largest difference over the 16 codes between the model's differential gain at 2.45 GHz, measured in Icarus, and the transistors' AC gain, and it is the model_gain row of section 6.1. The compression fit is the transistors' gain drop from the -30 dBm to the -10 dBm tone.
 
 .. list-table::
    :header-rows: 1
@@ -605,55 +713,55 @@ The figures below come from the model bench in ``signoff run signoff/gumbal.toml
      - ff_hot_rchigh
    * - gain_err_db (dB)
      - 0.0006
-     - 0.0016
-     - 0.0139
-     - 0.0027
-     - 0.0012
+     - 0.0014
+     - 0.0128
+     - 0.0028
+     - 0.0008
    * - Code of the largest error
-     - 6
+     - 0
      - 0
      - 0
      - 0
      - 0
    * - p1db_dbm (dBm)
-     - -10.36
-     - -12.53
-     - -12.17
-     - -9.21
-     - -10.14
+     - -10.46
+     - -12.80
+     - -12.70
+     - -9.45
+     - -10.45
    * - Transistor gain drop at -10 dBm (dB)
-     - 1.24
-     - 1.95
-     - 1.78
-     - 0.93
-     - 1.12
+     - 1.26
+     - 2.05
+     - 1.97
+     - 0.97
+     - 1.20
    * - Noise figure used (dB)
-     - 4.95
-     - 4.51
-     - 5.88
-     - 6.08
-     - 5.95
+     - 4.97
+     - 4.50
+     - 5.89
+     - 6.11
+     - 5.94
 
 10.4 Records outside CI
 -----------------------
 
-``make model-sweeps`` runs the model at every lock corner with the parameters of the last sign-off run and a 0.05 dB power sweep, and prints the 1 dB point and the model's imbalance (OUTP over OUTN) at every code. Its last run, on the parameters of ``signoff sim signoff/gumbal.toml model`` at the five lock corners (``tclsh model/sweeps.tcl build/signoff/gumbal.sim.model/spec/model``), gave the following.
+``make model-sweeps`` (model/sweeps.tcl) runs the model at every lock corner with the parameters of the last whole sign-off run and a 0.05 dB power sweep, and prints the 1 dB point and the model's imbalance (OUTP over OUTN) at every code. On the parameters of the revision 3 sign-off run of section 10.3 it gave the following.
 
 ::
 
     Corner         P1dB (dBm)  Imbalance at codes 0 to 15 (dB, OUTP over OUTN)
-    tt                 -10.36  +1.13 +0.84 +0.59 +0.37 +0.18 +0.01 -0.13 -0.27 -0.39 -0.49 -0.59 -0.68 -0.76 -0.84 -0.91 -0.97
-    ss_cold            -12.53  +1.17 +0.88 +0.63 +0.42 +0.23 +0.06 -0.09 -0.22 -0.34 -0.45 -0.55 -0.64 -0.72 -0.80 -0.87 -0.93
-    ss_hot_rclow       -12.16  +1.62 +1.38 +1.18 +1.01 +0.86 +0.72 +0.61 +0.51 +0.42 +0.34 +0.27 +0.21 +0.15 +0.10 +0.05 +0.01
-    ff_hot_rclow        -9.21  +1.91 +1.70 +1.52 +1.36 +1.22 +1.09 +0.98 +0.88 +0.80 +0.72 +0.64 +0.58 +0.52 +0.46 +0.41 +0.36
-    ff_hot_rchigh      -10.13  +1.75 +1.51 +1.30 +1.12 +0.97 +0.83 +0.70 +0.59 +0.49 +0.40 +0.32 +0.24 +0.18 +0.11 +0.05 +0.00
+    tt                 -10.46  +1.42 +0.79 +0.31 -0.07 -0.38 -0.63 -0.84 -1.02 -1.17 -1.30 -1.42 -1.53 -1.62 -1.70 -1.78 -1.84
+    ss_cold            -12.80  +1.17 +0.55 +0.07 -0.30 -0.60 -0.86 -1.07 -1.25 -1.39 -1.52 -1.64 -1.75 -1.84 -1.92 -2.00 -2.07
+    ss_hot_rclow       -12.70  +2.75 +2.13 +1.66 +1.28 +0.98 +0.73 +0.51 +0.33 +0.19 +0.05 -0.07 -0.18 -0.28 -0.36 -0.44 -0.51
+    ff_hot_rclow        -9.44  +2.36 +1.80 +1.38 +1.05 +0.79 +0.57 +0.39 +0.23 +0.10 -0.01 -0.11 -0.20 -0.28 -0.35 -0.41 -0.47
+    ff_hot_rchigh      -10.45  +1.61 +1.05 +0.63 +0.30 +0.04 -0.18 -0.37 -0.52 -0.64 -0.76 -0.86 -0.95 -1.03 -1.10 -1.16 -1.22
 
-The 1 dB points agree with the 0.25 dB sweeps of section 10.3 within 0.01 dB, and the model's imbalance at code 8 lies within 0.02 dB of the trim search's untrimmed figures of section 6.1. The run took 9 min 10 s on one core.
+The 1 dB points agree with the 0.25 dB sweeps of section 10.3 within 0.01 dB, and the model's imbalance at code 8 lies within 0.02 dB of the trim search's untrimmed figures of section 6.1.
 
 10.5 Model at the crossings
 ---------------------------
 
-``make crossings`` also runs the model bench at the six crossings of the specification's ranges, on the netlists with the core extracted (mark M, fitted from X). The model's gain stays within 0.011 dB of the transistors at every code, and the 1 dB point stays above the -15 dBm stretch row.
+``make crossings`` also runs the model bench at the six crossings of the specification's ranges, on the netlists with the core extracted (mark M, fitted from X). The model's gain stays within 0.012 dB of the transistors at every code, and the 1 dB point stays above the -15 dBm stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -664,28 +772,28 @@ The 1 dB points agree with the 0.25 dB sweeps of section 10.3 within 0.01 dB, an
      - p1db_dbm (dBm)
      - Transistor gain drop at -10 dBm (dB)
    * - ss, 1.62 V, 85 C, high R and C
-     - 0.0042
-     - -13.30
-     - 2.18
+     - 0.0013
+     - -13.90
+     - 2.44
    * - ff, 1.98 V, -20 C, low R and C
-     - 0.0003
-     - -10.06
-     - 1.25
-   * - ff, 1.98 V, -20 C, high R and C
-     - 0.0001
-     - -10.47
-     - 1.34
-   * - ss, 1.62 V, -20 C, low R and C
-     - 0.0105
-     - -11.59
-     - 1.67
-   * - tt, 1.62 V, 85 C
-     - 0.0031
-     - -12.00
-     - 1.69
-   * - tt, 1.98 V, -20 C
      - 0.0004
-     - -10.45
+     - -10.18
+     - 1.28
+   * - ff, 1.98 V, -20 C, high R and C
+     - 0.0004
+     - -10.52
+     - 1.33
+   * - ss, 1.62 V, -20 C, low R and C
+     - 0.0111
+     - -11.72
+     - 1.71
+   * - tt, 1.62 V, 85 C
+     - 0.0024
+     - -12.51
+     - 1.86
+   * - tt, 1.98 V, -20 C
+     - 0.0002
+     - -10.47
      - 1.30
 
 11. Logic
@@ -696,7 +804,7 @@ The IP holds no logic. EN and TRIM are static pins, the IP holds no state and ha
 12. Plots
 =========
 
-The plots below are made by ``make plots`` (scripts/plots.py) from the whole sign-off run, with the core extracted (mark X). The layout picture is made by ``make layout-png`` (scripts/layout_png.py).
+The plots below are made by ``make plots`` (scripts/plots.py) from the whole sign-off run of revision 3, with the core extracted (mark X). The layout picture is made by ``make layout-png`` (scripts/layout_png.py).
 
 .. figure:: plot_gain.png
 
@@ -716,16 +824,20 @@ The plots below are made by ``make plots`` (scripts/plots.py) from the whole sig
 
 .. figure:: plot_mismatch.png
 
-   Trimmed imbalance over the 30 mismatch samples at tt.
+   Trimmed imbalance over the 30 mismatch samples at tt. The samples at ff_hot_rclow are not plotted, and their figures are in section 6.2.
 
 .. figure:: gumbal_core_layout.png
 
-   The drawn core, 164.1 x 136.1 um.
+   The drawn core, 159.5 x 139.3 um.
 
 13. Layout
 ==========
 
-gumbal_core is drawn by layout/gumbal_core.tcl in Magic from the kit's device generators, without a router, and is built by ``make layout``. ``signoff run signoff/gumbal_core.toml`` gives it zero DRC errors, an LVS match and its extraction, and a core gain of 14.9 to 17.3 dB at 2.45 GHz on ideal bias lines over the lock corners (benches/core.sp). The CG and its cascode are placed side by side rather than interdigitated, and the CGOUT and CSOUT routes are equal but about 60 um long. The extracted view holds capacitance only, plus the resistor contact heads that layout/extracted.tcl adds by rule, so no other wire or contact resistance is simulated. gumbal_bias and gumbal_sf are not drawn.
+gumbal_core is drawn by layout/gumbal_core.tcl in Magic from the kit's device generators, without a router, and is built by ``make layout`` (159.5 x 139.3 um). ``signoff run signoff/gumbal_core.toml`` passes with zero DRC errors and an LVS match, and the planted layout fault (a trim segment left unconnected) fails LVS as it must. The same run meets the core gain row (at least 10 dB at 2.45 GHz and code 8, on ideal bias lines, benches/core.sp) at every lock corner, with 17.60 dB at tt, 17.00 dB at ss_cold, 16.52 dB at ss_hot_rclow, 15.70 dB at ff_hot_rclow and 14.41 dB at ff_hot_rchigh (X).
+
+Revision 3 changed the drawn core as follows. The fixed degeneration branch has four units in place of seven, the trim switches are twice as wide in 10 um fingers, the loads are half-width units (fourteen for R_cg and twenty-eight for R_cs), the CS cascode is 320 um in place of 240 um and the equaliser is 6 x 6 um in place of 10 x 10 um.
+
+The CG and its cascode are placed side by side rather than interdigitated, and the CGOUT and CSOUT routes are equal in length. The extracted view holds capacitance only, plus the resistor contact heads that layout/extracted.tcl adds by rule, so no other wire or contact resistance is simulated. gumbal_bias and gumbal_sf are not drawn.
 
 14. Changes from the reference design
 =====================================
@@ -743,31 +855,31 @@ The circuit follows the CG plus CS balun and the balancing condition with a CS d
      - Bodies at VSS
      - The specification builds the IP from nfet_01v8 without forward body bias. The higher thresholds are met by the replica bias of the CG gate and a low input level.
    * - Fixed 8 ohm degeneration resistor
-     - 4-bit binary trim of 34 ohm poly units in parallel with a fixed branch
-     - The balance point moves with the corners and with mismatch, so a fixed resistor cannot hold the imbalance row everywhere.
+     - 4-bit binary trim of 34 ohm poly units in parallel with a fixed branch of four units, switches of 120 um per unit weight (revision 3)
+     - The balance point moves with the corners and with mismatch, so a fixed resistor cannot hold the imbalance row everywhere. Revision 3 sizes the range at the worst corner, with steps of at most 0.75 dB and two codes spare at each end.
    * - CG of 120 um at 2.07 mA with a 200 ohm load
-     - CG 200 um at 1.16 mA with a 120 um cascode and 240 ohm of load (revision 2)
+     - CG 200 um at 1.15 mA with a 120 um cascode and 240 ohm of load
      - The cascode takes R_cg out of the input resistance (Rin = (R_cg + ro)/(1 + (gm + gmb) ro) gave 66 ohm with 400 ohm of R_cg), so the load can grow for gain without spoiling the match at the fast, hot corners.
    * - CS of 315 um at 4.67 mA with a 150 ohm load
-     - CS 320 um at 6.97 mA with a 240 um cascode and 112 ohm of load
-     - The CS cancels the CG noise only with enough transconductance, and the cascode cuts the Miller capacitance that it adds to the input.
+     - CS 320 um at 6.99 mA with a 320 um cascode and 120 ohm of load, n = 2.0 (revision 3)
+     - The CS cancels the CG noise only with enough transconductance, and the cascode cuts the Miller capacitance that it adds to the input. At the fast corners the CS output resistance falls and takes signal current from a narrower cascode, so the cascode is as wide as the CS. The lower n moves the balance points of the fast corners into the trim range.
    * - Gate bias voltages from ideal sources (510 and 550 mV)
-     - Constant-gm bias, replicas, start-up, enable and an RC filter on every bias line
-     - The CG transconductance must follow 1/R to hold the match, the input node is held by a replica at the sink's needs (revision 2), and no ideal source may stand in the IP.
+     - Constant-gm bias, replicas, start-up, enable and an RC filter on every bias line. The CS replica copies the degeneration and the trim word, and the sink replica is 1:10 (revision 3).
+     - The CG transconductance must follow 1/R to hold the match, the input node is held by a replica at the sink's needs, and no ideal source may stand in the IP. The CS current must hold over the codes (cs_current_codes), and a sink replica at the sink's own finger width cuts the mismatch spread of the balance point.
    * - CG gate at a DC bias
      - CG gate on 5 pF of MOS decoupling, cascode gate at VDD through 120 kohm
      - With 2 pF the gate carried about 20 percent of the input and cut the CG gm by a fifth. The feedthrough is now 4.3 to 4.5 percent.
    * - Outputs at the drains
-     - AC-coupled source followers at 2 mA each, a 200 fF equaliser on the CS drain
-     - The mixer inputs are 200 fF each, and the CG path's cascode delay would otherwise leave the outputs more than 10 degrees out of antiphase.
+     - AC-coupled source followers at 2 mA each, an equaliser of about 80 fF on the CS drain (revision 3)
+     - The mixer inputs are 200 fF each, and the CG path's cascode delay would otherwise leave the outputs out of antiphase. The wider CS cascode and the larger R_cs of revision 3 add most of the delay, so the equaliser shrank from 200 fF.
    * - 12 mW, 0.2 to 2.1 GHz
-     - 22.4 mW, 0.4 to 2.5 GHz
+     - 22.6 mW, 0.4 to 2.5 GHz
      - The band reaches 2.45 GHz, and the followers and the CS current take the power that the noise rows need.
 
 15. Runs
 ========
 
-The runs that made the figures of this datasheet are the following.
+Every figure of this datasheet comes from a run on the revision 3 circuit. The runs are the following.
 
 .. list-table::
    :header-rows: 1
@@ -776,14 +888,18 @@ The runs that made the figures of this datasheet are the following.
    * - Command
      - Figures
    * - ``signoff run signoff/gumbal.toml``
-     - sections 6, 9 (lock corners and mismatch), 10.3 and the plots of section 12
-   * - ``signoff sim signoff/gumbal.toml headroom``, each lock corner
-     - section 7
+     - sections 6, 7 (lock corners), 9 (lock corners and mismatch), 10.3 and the plots of section 12
+   * - ``signoff sim signoff/gumbal.toml headroom --corner C --at vdd=1.62,1.98``, each lock corner
+     - section 7 (supply ends)
+   * - ``signoff sim signoff/gumbal.toml ac --corner tt``
+     - section 8 (DC-block divider into the CS gate)
    * - ``make noise-breakdown``
-     - section 8
+     - section 8 (breakdown)
+   * - ``make cs-noise``
+     - section 8 (one-device CS noise)
    * - ``make crossings``, then ``make trim-codes``
      - sections 9 (crossings) and 10.5
-   * - ``tclsh model/sweeps.tcl build/signoff/gumbal.sim.model/spec/model``
+   * - ``make model-sweeps``
      - section 10.4
    * - ``signoff run signoff/gumbal_core.toml``
      - section 13

@@ -178,5 +178,5 @@ Revision 3 of the trim range (doc/design_notes.rst, section 6) changed the degen
      - 5.94 dB
      - both missed
 
-The rise of 0.03 to 0.05 dB comes mostly from the larger degeneration at code 8 (0.117 of F - 1 at tt against 0.092). R_cg stayed at 240 ohm, because a 224 ohm R_cg, tried first, cost a further 0.1 dB at tt. The breakdown at tt from ``make noise-breakdown`` on the same circuit gives the CS device 0.792 of F - 1 at 0.9 GHz and 0.758 at 2.45 GHz, in totals of 1.767 and 2.138, so the blocking term is unchanged.
+NF rose by 0.03 to 0.05 dB at 0.9 GHz and moved by -0.01 to +0.03 dB at 2.45 GHz. At tt and 0.9 GHz the CS device rose from 0.763 to 0.792 of F - 1 and the degeneration, larger at code 8, from 0.092 to 0.117. R_cg stayed at 240 ohm, because a 224 ohm R_cg, tried first, cost a further 0.1 dB at tt. The breakdown at tt from ``make noise-breakdown`` on the same circuit gives the CS device 0.792 of F - 1 at 0.9 GHz and 0.758 at 2.45 GHz, in totals of 1.767 and 2.138, so the blocking term is unchanged.
 
