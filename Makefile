@@ -86,9 +86,10 @@ noise-breakdown: extract
 	signoff sim scripts/datasheet.toml noise_devices --corner tt --samples 0
 	tclsh scripts/noise_breakdown.tcl $(NOISE_RUN)
 
-# Drain noise factor of the CS device at tt, 27 and 85 C
-cs-noise:
-	PDK_ROOT=$(PDK_ROOT) tclsh scripts/cs_noise.tcl
+# Drain noise factor of the CS device alone at its circuit bias, tt, 27 and
+# 85 C, with the core extracted
+cs-noise: extract
+	signoff sim scripts/datasheet.toml cs_noise --corner tt --samples 0 --at temp=27,85
 
 # Plots of the last whole sign-off run (make check)
 plots:

@@ -628,7 +628,7 @@ The noise figure comes from .noise with a noiseless 50 ohm source and F = 1 + in
 
 The CG device cancels to 1.4 percent of F - 1 at 0.9 GHz. At 2.45 GHz the CG path's extra delay leaves more of its noise in the difference, and the drain poles lower the gain ahead of the followers, so their share grows. Noise figure against frequency at each corner is in section 12.
 
-The CS term at tt and 0.9 GHz can be followed from its parts. ``make cs-noise`` (benches/cs_noise.sp, tt models, mark S) runs a lone copy of the CS device (320 um, L = 0.15 um) at the circuit's 7 mA, its Vds of 0.29 V and its source drop. Its drain noise is 1.96 times 4kT gm at 0.9 GHz and 1.80 at 2.45 GHz, of which 1.68 is white and the rest flicker. At 0.7 mA the factor is 1.48 (1.44 at 2.45 GHz), and at 85 C and 7 mA it is 1.97. Over gm Rs (73.9 mS and 50 ohm) the factor of 1.96 gives 0.531. The 5 pF DC block and the CS input form a divider with a ratio k of 0.904 into the CS gate at 0.9 GHz (cs_gate_ratio_0g9 from ``signoff sim signoff/gumbal.toml ac --corner tt``, mark X), and 1/k^2 = 1.224 raises the term to 0.650. The breakdown gives 0.792, which leaves a factor of 1.22 that the run does not split. Two contributors are estimated. The CS path at code 8 is about 1.1 dB stronger than the CG path, because tt balances at code 3, which weights the CS noise by (2 A_cs/(A_cg + A_cs))^2, about 1.14. Rin of 49 ohm against Rs weights it by \|(Rs + Zin)/(2 Zin)\|^2, about 1.0 to 1.05.
+The CS term at tt and 0.9 GHz can be followed from its parts. ``make cs-noise`` (benches/cs_noise.sp, the cs_noise bench of scripts/datasheet.toml, run by ``signoff sim`` at tt and at 27 and 85 C) runs a lone copy of the CS device (320 um, L = 0.15 um) at the circuit's 7 mA, with its Vds of 0.29 V and its source drop read from the operating point of the LNA with the core extracted. Its drain noise is 1.96 times 4kT gm at 0.9 GHz and 1.80 at 2.45 GHz, of which 1.68 is white and the rest flicker. At 0.7 mA the factor is 1.48 (1.44 at 2.45 GHz), and at 85 C and 7 mA it is 1.97. Over gm Rs (73.9 mS and 50 ohm) the factor of 1.96 gives 0.531. The 5 pF DC block and the CS input form a divider with a ratio k of 0.904 into the CS gate at 0.9 GHz (cs_gate_ratio_0g9 from ``signoff sim signoff/gumbal.toml ac --corner tt``, mark X), and 1/k^2 = 1.224 raises the term to 0.650. The breakdown gives 0.792, which leaves a factor of 1.22 that the run does not split. Two contributors are estimated. The CS path at code 8 is about 1.1 dB stronger than the CG path, because tt balances at code 3, which weights the CS noise by (2 A_cs/(A_cg + A_cs))^2, about 1.14. Rin of 49 ohm against Rs weights it by \|(Rs + Zin)/(2 Zin)\|^2, about 1.0 to 1.05.
 
 9. Trim
 =======

@@ -205,10 +205,8 @@ def check_rows(rows, codes):
 # ---------------------------------------------------------------------------
 def figures(row):
     gain_p, gain_n = output_gains(row)
-    ratio = gain_p / gain_n
-    imbalance = abs(20 * math.log10(abs(ratio)))
-    phase_error = 180 - abs(math.degrees(cmath.phase(ratio)))
-    return imbalance, phase_error
+    phase_error = 180 - abs(math.degrees(cmath.phase(gain_p / gain_n)))
+    return abs(signed_imbalance(row)), phase_error
 
 
 def output_gains(row):
