@@ -424,7 +424,7 @@ The compression point is met at every corner. The typical noise figure misses it
 6.4 Rows not met
 ----------------
 
-Both noise rows are missed at the three hot lock corners. They carry out_of_reach in the locked limits, with three attempt records in doc/attempts/ (noise_first_cut.rst, noise_revision2_schematic.rst and noise_revision2_extracted.rst), and signoff/pending holds these two rows alone. The best figures are the X figures of section 6.1. Against revision 2 they rose by 0.03 to 0.05 dB at 0.9 GHz and moved by -0.01 to +0.03 dB at 2.45 GHz. At tt and 0.9 GHz the CS device and the larger degeneration at code 8 each add about 0.03 to F - 1 against revision 2.
+Both noise rows are missed at the three hot lock corners. They carry out_of_reach in the locked limits, with three attempt records in doc/attempts/ (noise_first_cut.rst, noise_revision2_schematic.rst and noise_revision2_extracted.rst), and signoff/pending holds them beside one unbuilt part of the layout (section 13). The best figures are the X figures of section 6.1. Against revision 2 they rose by 0.03 to 0.05 dB at 0.9 GHz and moved by -0.01 to +0.03 dB at 2.45 GHz. At tt and 0.9 GHz the CS device and the larger degeneration at code 8 each add about 0.03 to F - 1 against revision 2.
 
 The blocking term is the CS device, which gives 0.79 of F - 1 at tt and 0.9 GHz against 0.45 budgeted (section 8). Its drain noise is near twice 4kT gm at the circuit's current density, and at 85 C it rises with the absolute temperature, about 1.2 times, while the source stays at 290 K. The CS transconductance cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.36 dB) and more current breaks the CS headroom at ss_hot_rclow. Closing the rows needs a change of architecture or of the power and input-capacitance budgets.
 
@@ -837,7 +837,7 @@ gumbal_core is drawn by layout/gumbal_core.tcl in Magic from the kit's device ge
 
 Revision 3 changed the drawn core as follows. The fixed degeneration branch has four units in place of seven, the trim switches are twice as wide in 10 um fingers, the loads are half-width units (fourteen for R_cg and twenty-eight for R_cs), the CS cascode is 320 um in place of 240 um and the equaliser is 6 x 6 um in place of 10 x 10 um.
 
-The CG and its cascode are placed side by side rather than interdigitated, and the CGOUT and CSOUT routes are equal in length. The extracted view holds capacitance only, plus the resistor contact heads that layout/extracted.tcl adds by rule, so no other wire or contact resistance is simulated. gumbal_bias and gumbal_sf are not drawn.
+The CG and the CS are drawn as two separate rows side by side, each with its cascode above it, not as the interdigitated ratioed units that the specification asks for, so a gradient across the core moves gm_cs against gm_cg. signoff/pending lists this part. The CGOUT and CSOUT routes are equal in length. The extracted view holds capacitance only, plus the resistor contact heads that layout/extracted.tcl adds by rule, so no other wire or contact resistance is simulated. gumbal_bias and gumbal_sf are not drawn.
 
 14. Changes from the reference design
 =====================================

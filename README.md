@@ -76,7 +76,7 @@ The following figures come from `signoff run signoff/gumbal.toml` with gumbal_co
 | Chosen code | 1 to 14 | 3 | 2 | 10 | 9 | 4 | met |
 | Chosen code, 30 samples | 1 to 14 | 2 to 4 | | | 7 to 13 | | met |
 
-The noise rows miss their limits at the three hot corners. The lock records them as out of reach with three attempt records (doc/attempts/), and signoff/pending lists both with these figures, so `signoff run` ends in SIGNOFF OPEN for this configuration. The blocking term is the CS device, whose drain noise at its 22 uA/um is 1.96 times 4kT gm at 0.9 GHz (`make cs-noise`). Over the six crossings of the specification's ranges (`make crossings`) the trim chooses codes 2 to 7, and every row but the noise rows is met. The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught and a core gain of 14.4 to 17.6 dB at 2.45 GHz on ideal bias lines (benches/core.sp). `make check` prints the pending list. The datasheet, doc/datasheet.rst, gives the operating point per corner, the noise breakdown by device, the trim codes at every corner and crossing, the model and its fit, plots, and the changes from the reference design. The drawn core is shown below (doc/gumbal_core_layout.png, 159.5 x 139.3 um).
+The noise rows miss their limits at the three hot corners. The lock records them as out of reach with three attempt records (doc/attempts/), and signoff/pending lists both with these figures, so `signoff run` ends in SIGNOFF OPEN for this configuration. The blocking term is the CS device, whose drain noise at its 22 uA/um is 1.96 times 4kT gm at 0.9 GHz (`make cs-noise`). Over the six crossings of the specification's ranges (`make crossings`) the trim chooses codes 2 to 7, and every row but the noise rows is met. The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught and a core gain of 14.4 to 17.6 dB at 2.45 GHz on ideal bias lines (benches/core.sp). `make check` prints the pending list, which also holds one unbuilt part: the CG and the CS are drawn as two rows, not yet as the interdigitated ratioed units that the specification asks for. The datasheet, doc/datasheet.rst, gives the operating point per corner, the noise breakdown by device, the trim codes at every corner and crossing, the model and its fit, plots, and the changes from the reference design. The drawn core is shown below (doc/gumbal_core_layout.png, 159.5 x 139.3 um).
 
 ![gumbal_core layout](doc/gumbal_core_layout.png)
 
