@@ -10,7 +10,7 @@
 # ceq_output names the output that carries the equaliser.
 array set size {
     cg_w          200     cg_l          0.15    cg_nf         40
-    cgc_w         120     cgc_l         0.15    cgc_nf        24
+    cgc_w         120     cgc_l         0.15    cgc_nf        30
     cs_w          320     cs_l          0.15    cs_nf         64
     cas_w         320     cas_l         0.15    cas_nf        64
     sink_w        100     sink_l        0.15    sink_nf       20
@@ -37,7 +37,17 @@ array set plan {
     rload_space   0.5
     rdeg_space    0.5
     ring_margin   3.0
+    unit_nf       8
+    cgc_unit_nf   6
+    unit_break    1.0
+    join_band     2.0
 }
+
+# CG (cg) and CS (cs) units of 40 um in one row, five to eight as the widths
+# are. The pattern is symmetric, so both centroids lie at the row centre,
+# and the two devices' second moments about it are 13.6 and 13.5 units
+# squared, so a bowed gradient also moves them alike.
+set plan(pattern) {cs cg cs cg cs cs cg cs cs cg cs cg cs}
 
 set out_dir  [file normalize [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]]
 file mkdir $out_dir
@@ -149,7 +159,11 @@ proc place {cell x y {orient 0}} {
 # Each dummy is a finger of its own beyond a diffusion break, with every
 # terminal on VSS. A dummy that shared diffusion with the device would keep
 # a source or drain on a signal net, and LVS counts it as a device.
-proc mos_row {xc yc w_total l nf {dummies 1}} {
+#
+# With straps "outer", the straps sit on the end fingers and both gate bars
+# run out to them, so that a short row keeps the strap positions of a row
+# two fingers longer.
+proc mos_row {xc yc w_total l nf {dummies 1} {straps inner}} {
     set w  [expr {double($w_total) / $nf}]
     set cell [device_cell sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0]
     place $cell $xc $yc
@@ -204,6 +218,10 @@ proc mos_row {xc yc w_total l nf {dummies 1}} {
         if {!$alternate || ($k % 2) == 1} {lappend top [lindex $fingers $k]}
         if {!$alternate || ($k % 2) == 0} {lappend bottom [lindex $fingers $k]}
     }
+    if {$alternate && $straps eq "outer"} {
+        set top    [concat [list [lindex $fingers 0]] $top]
+        set bottom [concat $bottom [list [lindex $fingers end]]]
+    }
     set pad [expr {$alternate ? 0.145 : ($l / 2.0 - 0.02)}]
     set ty0 [expr {$yc + $hw + 0.16}]
     set ty1 [expr {$yc + $hw + 0.6}]
@@ -212,7 +230,7 @@ proc mos_row {xc yc w_total l nf {dummies 1}} {
         [expr {[lindex $bottom end] + $pad}] [expr {2 * $yc - $ty1}]
 
     # gate straps
-    if {$alternate} {
+    if {$alternate && $straps eq "inner"} {
         set left  [lindex $fingers 1]
         set right [lindex $fingers [expr {$nf - 2}]]
     } else {
@@ -361,17 +379,6 @@ proc link {row_a net_a row_b net_b xs} {
     bar_drop $row_b $net_b $xs [bar_centre $row_a $net_a]
 }
 
-# Drop positions shared by two rows
-proc shared_positions {row_a row_b} {
-    set xs {}
-    foreach x [drop_positions $row_a -1e9 1e9] {
-        if {$x > [dict get $row_b strap_left] + 1.0 && $x < [dict get $row_b strap_right] - 1.0} {
-            lappend xs $x
-        }
-    }
-    return $xs
-}
-
 proc without {xs avoid {clear 1.2}} {
     set kept {}
     foreach x $xs {
@@ -388,6 +395,138 @@ proc row_width {w_total l nf {dummies 1}} {
     set he [expr {max(0.0925, $l / 2.0)}]
     set he [expr {ceil($he * 200.0 - 1e-6) / 200.0}]
     return [expr {$nf * 2.0 * ($he + 0.145) + ($dummies ? 2.0 * (1.22 + $l) : 0.8)}]
+}
+
+# ---------------------------------------------------------------------------
+# Row of ratioed units
+# ---------------------------------------------------------------------------
+# Units of two devices along one row from x0, in the order of pattern.
+# Neighbouring units of one device form one run and share its source strip,
+# and a diffusion break separates the runs. A dummy on VSS closes each end.
+# widths gives the finger width of each device and fingers its fingers a
+# unit. A row placed over another (below) puts each run at the centre of
+# the run under it, and a unit with fewer fingers than the unit below has
+# its straps on its end fingers, where those of the unit below lie. Every
+# run is a row of its own (as from mos_row, with its device named), and the
+# row also returns the centre of every unit.
+proc unit_row {x0 yc pattern widths fingers l gap {below {}}} {
+    set runs {}
+    foreach device $pattern {
+        if {[llength $runs] && [lindex $runs end 0] eq $device} {
+            lset runs end 1 [expr {[lindex $runs end 1] + 1}]
+        } else {
+            lappend runs [list $device 1]
+        }
+    }
+
+    set he [expr {max(0.0925, $l / 2.0)}]
+    set he [expr {ceil($he * 200.0 - 1e-6) / 200.0}]
+    set pitch  [expr {2.0 * ($he + 0.145)}]
+    set offset [expr {0.76 + $l / 2.0}]
+    set half   [expr {$l / 2.0 + 0.26}]
+    set w_max 0.0
+    dict for {device w} $widths {
+        set w_max [expr {max($w_max, $w)}]
+    }
+
+    # runs
+    set first [expr {$x0 + $offset + $half}]
+    set strip $first
+    set placed {}
+    set units {}
+    foreach run $runs {
+        lassign $run device count
+        set nf_unit [dict get $fingers $device]
+        set nf [expr {$count * $nf_unit}]
+        set span [expr {$nf * $pitch}]
+        set straps inner
+        if {[llength $below]} {
+            set under [lindex [dict get $below runs] [llength $placed]]
+            set strip [expr {[dict get $under xc] - $span / 2.0}]
+            if {$nf < [llength [dict get $under fingers]]} {
+                set straps outer
+            }
+        }
+        set row [mos_row [expr {$strip + $span / 2.0}] $yc [expr {$nf * [dict get $widths $device]}] \
+                     $l $nf 0 $straps]
+        dict set row device $device
+        lappend placed $row
+        for {set k 0} {$k < $count} {incr k} {
+            lappend units $device [expr {$strip + ($k + 0.5) * $nf_unit * $pitch}]
+        }
+        if {[llength $placed] == 1} {
+            set first $strip
+        }
+        set last [expr {$strip + $span}]
+        set strip [expr {$last + $gap}]
+    }
+
+    # dummies
+    set hw [expr {$w_max / 2.0}]
+    set rail_top    [expr {$yc + $hw + 1.0}]
+    set rail_bottom [expr {$yc - $hw - 1.0}]
+    foreach {x device} [list [expr {$first - $offset}] [lindex $runs 0 0] \
+                            [expr {$last + $offset}] [lindex $runs end 0]] {
+        place [device_cell sky130_fd_pr__nfet_01v8 w [dict get $widths $device] l $l nf 1 guard 0] $x $yc
+        rect m1 [expr {$x - $half}] $rail_bottom [expr {$x + $half}] $rail_top
+    }
+
+    return [dict create runs $placed units $units breaks [expr {[llength $runs] - 1}] \
+        x0 $x0 x1 [expr {$last + $offset + $half}] xc [expr {($first + $last) / 2.0}] \
+        rail_top $rail_top rail_bottom $rail_bottom \
+        gate_top [expr {$yc + $hw + 0.38}] gate_bottom [expr {$yc - $hw - 0.38}]]
+}
+
+proc runs_of {row device} {
+    set found {}
+    foreach run [dict get $row runs] {
+        if {[dict get $run device] eq $device} {
+            lappend found $run
+        }
+    }
+    return $found
+}
+
+# Metal4 line at height y over the gate straps of some runs, with a cut to
+# every strap. A strap that stops short of y, on a unit narrower than the
+# row, is run on to it in metal3.
+proc gate_line {runs y x_from} {
+    set xs {}
+    foreach run $runs {
+        set near [expr {$y > [dict get $run yc] ? [dict get $run gate_top] : [dict get $run gate_bottom]}]
+        foreach x [list [dict get $run strap_left] [dict get $run strap_right]] {
+            if {abs($near - $y) > 1e-6} {
+                vwire m3 $x $near $y 0.5
+            }
+            cut via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            lappend xs $x
+        }
+    }
+    hwire m4 [expr {min($x_from, [lindex $xs 0]) - 0.3}] [expr {[lindex $xs end] + 0.3}] $y 0.4
+    return $xs
+}
+
+# Metal3 drops 0.6 um wide at a 0.9 um pitch, centred between the gate
+# straps of a run
+proc unit_drops {run} {
+    set left  [expr {[dict get $run strap_left] + 0.85}]
+    set right [expr {[dict get $run strap_right] - 0.85}]
+    set count [expr {int(floor(($right - $left) / 0.9 + 1e-6)) + 1}]
+    set start [expr {($left + $right) / 2.0 - ($count - 1) * 0.45}]
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs [expr {$start + $k * 0.9}]
+    }
+    return $xs
+}
+
+# Drops over every run of one device
+proc run_drops {runs} {
+    set xs {}
+    foreach run $runs {
+        lappend xs {*}[unit_drops $run]
+    }
+    return $xs
 }
 
 # ---------------------------------------------------------------------------
@@ -554,55 +693,151 @@ for {set k 0} {$k < 4} {incr k} {
 }
 
 # ---------------------------------------------------------------------------
-# Column positions
+# Row positions
 # ---------------------------------------------------------------------------
-set width_cg   [expr {max([row_width $size(cg_w) $size(cg_l) $size(cg_nf)], \
-                          [row_width $size(cgc_w) $size(cgc_l) $size(cgc_nf)], \
-                          [row_width $size(sink_w) $size(sink_l) $size(sink_nf)])}]
-set width_cs   [expr {max([row_width $size(cs_w) $size(cs_l) $size(cs_nf)], \
-                          [row_width $size(cas_w) $size(cas_l) $size(cas_nf)])}]
-set xs2        [expr {$xs1 + $width_cg + 3.0}]
-set x_gap      [expr {$xs1 + $width_cg + 1.5}]
+set nf_unit $plan(unit_nf)
+set fw_cgc  [expr {double($size(cgc_w)) / $size(cgc_nf)}]
+set fw_cas  [expr {double($size(cas_w)) / $size(cas_nf)}]
 
-set y_band4    [expr {$y_cssrc + 1.5}]
-set y_dec      [expr {$y_band4 + $dec_fw / 2.0 + 1.25}]
-set y_g        [expr {$y_dec + $dec_fw / 2.0 + 1.0 + $fw / 2.0 + 1.0}]
-set y_c        [expr {$y_g + $fw + 2.0}]
+# The pattern must hold every finger of the four devices, at one length
+foreach {device name per_unit} [list cg cg $nf_unit cg cgc $plan(cgc_unit_nf) cs cs $nf_unit cs cas $nf_unit] {
+    set count [llength [lsearch -all $plan(pattern) $device]]
+    if {$count * $per_unit != $size(${name}_nf) || $size(${name}_l) != $size(cg_l)} {
+        error "the unit pattern does not hold $name ($size(${name}_nf) fingers, l = $size(${name}_l))"
+    }
+}
+
+set y_band4 [expr {$y_cssrc + 1.5}]
+set y_dec   [expr {$y_band4 + $dec_fw / 2.0 + 1.25}]
+set y_g     [expr {$y_dec + $dec_fw / 2.0 + 1.0 + $fw / 2.0 + 1.0}]
+set y_c     [expr {$y_g + $fw + 2.0 + $plan(join_band)}]
+set x_pin_left [expr {$xs1 - 2.0}]
 
 # ---------------------------------------------------------------------------
-# CG sink and its source resistor
+# CG and CS row with their cascodes
 # ---------------------------------------------------------------------------
-set w_sink [row_width $size(sink_w) $size(sink_l) $size(sink_nf)]
-set sink [mos_row [expr {$xs1 + $w_sink / 2.0}] $y_dec $size(sink_w) $size(sink_l) $size(sink_nf)]
+# CG and CS units alternate in one row, and each cascode unit sits above
+# its own unit, so the cascode row keeps the same order.
+set main [unit_row $xs1 $y_g $plan(pattern) [list cg $fw cs $fw] \
+              [list cg $nf_unit cs $nf_unit] $size(cg_l) $plan(unit_break)]
+set casc [unit_row $xs1 $y_c $plan(pattern) [list cg $fw_cgc cs $fw_cas] \
+              [list cg $plan(cgc_unit_nf) cs $nf_unit] $size(cas_l) $plan(unit_break) $main]
+set rows_x1 [expr {[dict get $main x1] + 1.0}]
+foreach row [list $main $casc] {
+    foreach rail {rail_bottom rail_top} {
+        tap_row [expr {$xs1 - 0.6}] $rows_x1 [dict get $row $rail]
+    }
+}
+
+# unit pattern and centroids
+set row_xc [dict get $main xc]
+foreach device {cg cs} {
+    set xs {}
+    foreach {kind x} [dict get $main units] {
+        if {$kind eq $device} {lappend xs $x}
+    }
+    set centroid($device) [expr {([::tcl::mathop::+ {*}$xs] / [llength $xs]) - $row_xc}]
+}
+set pattern_text [string toupper [string map {cg G cs S} [join $plan(pattern) " "]]]
+
+# CGMID and CASSRC, up to the cascode unit above and along a join line
+# each. The join lines carry no signal current, so they are narrow and kept
+# apart, because they couple the two paths.
+set y_join(cg) [expr {[dict get $main rail_top] + 0.3}]
+set y_join(cs) [expr {[dict get $casc rail_bottom] - 0.3}]
+foreach below [dict get $main runs] above [dict get $casc runs] {
+    set device [dict get $below device]
+    set xs [unit_drops $below]
+    link $below b $above a $xs
+    foreach x $xs {
+        set y $y_join($device)
+        cut via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        lappend join_xs($device) $x
+    }
+}
+foreach device {cg cs} {
+    hwire m2 [expr {[lindex $join_xs($device) 0] - 0.4}] [expr {[lindex $join_xs($device) end] + 0.4}] \
+        $y_join($device) 0.3
+}
+
+# RFIN over the CG units
+set rf_xs [run_drops [runs_of $main cg]]
+foreach x $rf_xs {
+    stack $x [expr {$y_g - 1.0}] 0.4 1.2 m2 m4
+}
+
+# Gate lines. CSGATE is joined over the CS units, and CGCAS and CASBIAS
+# run out to the left edge.
+set cgb_y    [dict get $main gate_bottom]
+set cgb_xs   [gate_line [runs_of $main cg] $cgb_y 1e9]
+set csg_y    [dict get $main gate_top]
+gate_line [runs_of $main cs] $csg_y 1e9
+set cgcas_y  [dict get $casc gate_bottom]
+set x_cgcas  [expr {$x_pin_left + 0.3}]
+gate_line [runs_of $casc cg] $cgcas_y $x_cgcas
+label_port CGCAS m4 $x_cgcas $cgcas_y
+set casb_y   [dict get $casc gate_top]
+gate_line [runs_of $casc cs] $casb_y $x_pin_left
+label_port CASBIAS m4 [expr {$x_pin_left + 0.3}] $casb_y
+
+# ---------------------------------------------------------------------------
+# Cascode gate decoupling, CG sink and its source resistor
+# ---------------------------------------------------------------------------
+# The sink sits under the centre CG unit, so that RFIN reaches it straight
+# down, and the decoupling fills the band on its left.
+set centre_run {}
+foreach run [runs_of $main cg] {
+    if {$centre_run eq "" || abs([dict get $run xc] - $row_xc) < abs([dict get $centre_run xc] - $row_xc)} {
+        set centre_run $run
+    }
+}
+set sink [mos_row [dict get $centre_run xc] $y_dec $size(sink_w) $size(sink_l) $size(sink_nf)]
+set casdec [mos_row [expr {$xs1 + [row_width $size(casdec_w) $size(casdec_l) $size(casdec_nf) 0] / 2.0}] \
+                $y_dec $size(casdec_w) $size(casdec_l) $size(casdec_nf) 0]
+if {[dict get $casdec x1] + 1.5 > [dict get $sink x0]} {
+    error "the cascode decoupling does not fit left of the sink"
+}
+tie_bar_a $casdec
+tie_bar_b $casdec
+set rs_len [expr {$size(rsink_l) + 4.3}]
+set rs_x0  [expr {[dict get $sink x1] + 1.5}]
+set rs_x1  [expr {$rs_x0 + $rs_len}]
+tap_row [expr {[dict get $casdec x0] - 1.0}] $rs_x1 [dict get $casdec rail_top]
+tap_row [expr {[dict get $casdec x0] - 1.0}] $rs_x1 [dict get $casdec rail_bottom]
 tap_row [expr {[dict get $sink x0] - 1.0}] [expr {[dict get $sink x1] + 0.6}] [dict get $sink rail_top]
 tap_row [expr {[dict get $sink x0] - 1.0}] [expr {[dict get $sink x1] + 0.6}] [dict get $sink rail_bottom]
 
-# bias pin on the left edge
-set x_pin_left [expr {$xs1 - 2.0}]
+# The sink's tap rows reach VSS through its dummies, up and down to the
+# rows of the band.
+set sink_offset [expr {0.76 + $size(sink_l) / 2.0}]
+set half [expr {$size(sink_l) / 2.0 + 0.26}]
+foreach x [list [expr {[lindex [dict get $sink strips] 0] - $sink_offset}] \
+               [expr {[lindex [dict get $sink strips] end] + $sink_offset}]] {
+    rect m1 [expr {$x - $half}] [dict get $casdec rail_bottom] [expr {$x + $half}] [dict get $casdec rail_top]
+}
+
+# CGCAS down the left edge to the decoupling gate
+set casdec_x [lindex [dict get $casdec fingers] 0]
+set casdec_y [dict get $casdec gate_top]
+vwire m4 $x_cgcas $casdec_y $cgcas_y 0.6
+hwire m4 [expr {$x_cgcas - 0.3}] [expr {$casdec_x + 0.3}] $casdec_y 0.6
+stack $casdec_x $casdec_y 0.32 0.32 m1 m4
+
+# SINKBIAS from the left edge
 set sx [dict get $sink strap_left]
 cut via3 [expr {$sx - 0.16}] [expr {[dict get $sink gate_bottom] - 0.16}] \
     [expr {$sx + 0.16}] [expr {[dict get $sink gate_bottom] + 0.16}]
 hwire m4 $x_pin_left $sx [dict get $sink gate_bottom] 0.6
 label_port SINKBIAS m4 [expr {$x_pin_left + 0.3}] [dict get $sink gate_bottom]
 
-# ---------------------------------------------------------------------------
-# Cascode gate decoupling
-# ---------------------------------------------------------------------------
-set casdec [mos_row [expr {$xs2 + [row_width $size(casdec_w) $size(casdec_l) $size(casdec_nf) 0] / 2.0}] \
-                $y_dec $size(casdec_w) $size(casdec_l) $size(casdec_nf) 0]
-tie_bar_a $casdec
-set rs_len   [expr {$size(rsink_l) + 4.3}]
-set rs_x0    [expr {[dict get $casdec x1] + 1.5}]
-set rs_x1    [expr {$rs_x0 + $rs_len}]
-tap_row [expr {[dict get $casdec x0] - 1.0}] $rs_x1 [dict get $casdec rail_top]
-tap_row [expr {[dict get $casdec x0] - 1.0}] $rs_x1 [dict get $casdec rail_bottom]
-
-tie_bar_b $casdec
-
-# gate bar into the gap column
-set gy [dict get $casdec gate_top]
-rect m1 $x_gap [expr {$gy - 0.22}] [expr {[lindex [dict get $casdec fingers] 0]}] [expr {$gy + 0.22}]
-stack $x_gap $gy 0.28 0.28 m1 m3
+# RFIN from the centre CG unit to the sink drain
+set sink_xs {}
+foreach x [unit_drops $centre_run] {
+    if {$x > [dict get $sink strap_left] + 1.0 && $x < [dict get $sink strap_right] - 1.0} {
+        lappend sink_xs $x
+    }
+}
+link $sink b $centre_run a $sink_xs
 
 # sink source resistor, turned to fit the band. It is one unit, because
 # every extra pair of contact heads adds tens of ohms.
@@ -612,56 +847,45 @@ lassign [pad_centre [lindex $rs_pads 0]] rs_end_x rs_end_y
 lassign [lindex $rs_pads 0] ex0 ey0 ex1 ey1
 rect m1 [expr {$rs_end_x - 0.3}] $ey1 [expr {$rs_end_x + 0.3}] [dict get $casdec rail_top]
 
-# SINKSRC from sink bar a to the resistor
-set sink_end [expr {[lindex [dict get $sink strips] end] + 1.0}]
+# SINKSRC, sink bar a run on in metal2 to the resistor. It stays below
+# metal3, which the CSSRC drops cross.
 lassign [dict get $sink bar_a] ya yb
-rect m2 [lindex [dict get $sink strips] end] $ya [expr {$sink_end + 0.4}] $yb
-set ysa [bar_centre $sink a]
-stack $sink_end $ysa 0.5 1.4 m2 m3
 lassign [pad_centre [lindex $rs_pads 1]] p0x p0y
-vwire m3 $sink_end $p0y $ysa 1.0
-stack $sink_end $p0y 0.5 1.4 m3 m4
-hwire m4 [expr {$sink_end - 0.5}] [expr {$p0x + 0.6}] $p0y 2.0
-stack $p0x $p0y 1.2 3.0 m1 m4
+rect m2 [lindex [dict get $sink strips] end] $ya [expr {$p0x + 0.7}] $yb
+cut via1 [expr {$p0x - 0.5}] [expr {max($ya, $p0y - 1.7) + 0.1}] [expr {$p0x + 0.5}] [expr {$yb - 0.1}]
 
 # ---------------------------------------------------------------------------
-# CG and CS rows with their cascodes
+# CSSRC
 # ---------------------------------------------------------------------------
-set cg  [mos_row [expr {$xs1 + [row_width $size(cg_w) $size(cg_l) $size(cg_nf)] / 2.0}] \
-             $y_g $size(cg_w) $size(cg_l) $size(cg_nf)]
-set cgc [mos_row [expr {$xs1 + [row_width $size(cgc_w) $size(cgc_l) $size(cgc_nf)] / 2.0}] \
-             $y_c $size(cgc_w) $size(cgc_l) $size(cgc_nf)]
-set cs  [mos_row [expr {$xs2 + [row_width $size(cs_w) $size(cs_l) $size(cs_nf)] / 2.0}] \
-             $y_g $size(cs_w) $size(cs_l) $size(cs_nf)]
-set cas [mos_row [expr {$xs2 + [row_width $size(cas_w) $size(cas_l) $size(cas_nf)] / 2.0}] \
-             $y_c $size(cas_w) $size(cas_l) $size(cas_nf)]
-set rows_x1 [expr {max([dict get $cs x1], [dict get $cas x1]) + 1.0}]
-foreach y [list [dict get $cg rail_bottom] [dict get $cg rail_top] [dict get $cgc rail_top]] {
-    tap_row [expr {$xs1 - 0.6}] $rows_x1 $y
+# From every CS unit down to the degeneration, clear of the metal3 in the
+# band below the row
+set near_band [list [dict get $sink strap_left] [dict get $sink strap_right] $casdec_x]
+set cssrc_xs {}
+foreach run [runs_of $main cs] {
+    set xs [without [without [unit_drops $run] $near_band 0.85] [list $rs_end_x] 1.3]
+    if {![llength $xs]} {
+        error "the CS run at [dict get $run xc] um has no way down to CSSRC"
+    }
+    bar_drop $run a $xs $y_cssrc
+    foreach x $xs {
+        cut via2 [expr {$x - 0.2}] [expr {$y_cssrc - 0.4}] [expr {$x + 0.2}] [expr {$y_cssrc + 0.4}]
+    }
+    lappend cssrc_xs {*}$xs
 }
-
-# CGMID and CASSRC between the rows
-link $cg b $cgc a [shared_positions $cg $cgc]
-link $cs b $cas a [shared_positions $cs $cas]
-
-# RFIN from the CG source to the sink drain
-set rf_xs [shared_positions $sink $cg]
-link $sink b $cg a $rf_xs
-
-# CSSRC from the CS source to the degeneration
-set cssrc_xs [without [drop_positions $cs -1e9 1e9] [list $p0x]]
-bar_drop $cs a $cssrc_xs $y_cssrc
-foreach x $cssrc_xs {
-    cut via2 [expr {$x - 0.2}] [expr {$y_cssrc - 0.4}] [expr {$x + 0.2}] [expr {$y_cssrc + 0.4}]
-}
+set bus_x0 [expr {min([lindex $cssrc_xs 0] - 0.5, $first - $hw_deg + 0.1)}]
+set bus_x1 [expr {max([lindex $cssrc_xs end] + 0.5, $last + $hw_deg - 0.1)}]
+rect m2 $bus_x0 [expr {$y_cssrc - 0.6}] $bus_x1 [expr {$y_cssrc + 0.6}]
 
 # The load array above the cascodes sets where the DC block may start. It
 # clears the equaliser on its left.
 set rl_pitch [expr {$size(rload_w) + $plan(rload_space)}]
 set rl_count [expr {$size(rcg_units) + $size(rcs_units) + 2}]
-set ceq_x1   [expr {[lindex [drop_positions $cgc -1e9 1e9] 0] + 1.2 - 1.5 + $size(ceq_w) + 1.86}]
-set rl_x0    [expr {max([dict get $cas xc] - $rl_count * $rl_pitch / 2.0, $ceq_x1 + 2.0)}]
-set xs3      [expr {max($xs2 + $width_cs + 3.0, $rl_x0 + $rl_count * $rl_pitch + 3.0)}]
+set cgout_xs [run_drops [runs_of $casc cg]]
+set csout_xs [run_drops [runs_of $casc cs]]
+set ceq_tap  [lindex [expr {$size(ceq_output) eq "CGOUT" ? $cgout_xs : $csout_xs}] 0]
+set ceq_x1   [expr {$ceq_tap - 1.5 + $size(ceq_w) + 1.86}]
+set rl_x0    [expr {max($row_xc - $rl_count * $rl_pitch / 2.0, $ceq_x1 + 2.0)}]
+set xs3      [expr {max($rows_x1 + 2.0, $rl_x0 + $rl_count * $rl_pitch + 3.0)}]
 
 # ---------------------------------------------------------------------------
 # DC block, CS gate resistor and CG gate decoupling
@@ -675,13 +899,10 @@ lassign [lindex $cblock 0] cbx0 cby0 cbx1 cby1
 # RFIN to the top plate
 set rf_y [expr {$y_g - 0.6}]
 set rf_x [lindex $rf_xs 0]
-foreach x $rf_xs {
-    stack $x [expr {$y_g - 1.0}] 0.4 1.2 m2 m4
-}
-hwire m4 [expr {$rf_x - 0.5}] [expr {$cbx0 + 1.5}] $rf_y 1.0
+hwire m4 [expr {$rf_x - 0.5}] [expr {$cbx0 + 1.5}] $rf_y 0.6
 
-# CSGATE from the CS gate strap to the bottom plate
-hwire m3 [dict get $cs strap_right] [expr {$cbx0 + 0.5}] $y_g 0.8
+# CSGATE from the last CS gate strap to the bottom plate
+hwire m3 [dict get [lindex [dict get $main runs] end] strap_right] [expr {$cbx0 + 0.5}] $y_g 0.8
 
 # CS gate resistor right of the block
 set rcsg_x [expr {$cbx1 + 2.0}]
@@ -701,31 +922,12 @@ tie_bar_b $cgdec
 tap_row [expr {[dict get $cgdec x0] - 1.0}] [expr {[dict get $cgdec x1] + 1.0}] [dict get $cgdec rail_top]
 tap_row [expr {[dict get $cgdec x0] - 1.0}] [expr {[dict get $cgdec x1] + 1.0}] [dict get $cgdec rail_bottom]
 
-# CGBIAS along the bottom of the CG row
-set cgb_y [dict get $cg gate_bottom]
-set cgb_x0 [dict get $cg strap_left]
+# CGBIAS from the CG gate line to the decoupling
 set cgb_x1 [dict get $cgdec strap_right]
-cut via3 [expr {$cgb_x0 - 0.16}] [expr {$cgb_y - 0.16}] [expr {$cgb_x0 + 0.16}] [expr {$cgb_y + 0.16}]
-hwire m4 [expr {$cgb_x0 - 0.3}] [expr {$cgb_x1 + 1.5}] $cgb_y 0.6
+hwire m4 [lindex $cgb_xs end] [expr {$cgb_x1 + 1.5}] $cgb_y 0.6
 stack $cgb_x1 [dict get $cgdec gate_top] 0.28 0.28 m1 m3
 vwire m3 $cgb_x1 [dict get $cgdec gate_top] $cgb_y 0.5
 cut via3 [expr {$cgb_x1 - 0.16}] [expr {$cgb_y - 0.16}] [expr {$cgb_x1 + 0.16}] [expr {$cgb_y + 0.16}]
-
-# CGCAS from the cascode strap down the gap column
-set cgcas_y [dict get $cgc gate_bottom]
-set sx [dict get $cgc strap_right]
-cut via3 [expr {$sx - 0.16}] [expr {$cgcas_y - 0.16}] [expr {$sx + 0.16}] [expr {$cgcas_y + 0.16}]
-hwire m4 $x_pin_left [expr {$x_gap + 0.3}] $cgcas_y 0.6
-cut via3 [expr {$x_gap - 0.16}] [expr {$cgcas_y - 0.16}] [expr {$x_gap + 0.16}] [expr {$cgcas_y + 0.16}]
-vwire m3 $x_gap [dict get $casdec gate_top] $cgcas_y 0.5
-label_port CGCAS m4 [expr {$x_pin_left + 0.3}] $cgcas_y
-
-# CASBIAS along the top of the cascode row to the left edge
-set casb_y [dict get $cas gate_top]
-set sx [dict get $cas strap_left]
-cut via3 [expr {$sx - 0.16}] [expr {$casb_y - 0.16}] [expr {$sx + 0.16}] [expr {$casb_y + 0.16}]
-hwire m4 $x_pin_left [expr {$sx + 0.3}] $casb_y 0.6
-label_port CASBIAS m4 [expr {$x_pin_left + 0.3}] $casb_y
 
 # ---------------------------------------------------------------------------
 # Load resistors
@@ -737,7 +939,7 @@ set n_cs    $size(rcs_units)
 set n_load  [expr {$n_cg + $n_cs}]
 set hw_rl   [expr {$size(rload_w) / 2.0}]
 set hw_via  [expr {max($hw_rl - 0.3, 0.13)}]
-set y_csout [expr {[dict get $cgc rail_top] + 1.4}]
+set y_csout [expr {[dict get $casc rail_top] + 1.4}]
 set y_cgout [expr {$y_csout + 2.1}]
 set y_load  [expr {$y_cgout + $size(rload_l) / 2.0 + 1.05}]
 set y_vdd   [expr {$y_load + $size(rload_l) / 2.0 + 1.05}]
@@ -769,26 +971,29 @@ set rl_x1 [expr {$rl_x0 + $i * $rl_pitch}]
 rect m1 [expr {$rl_x0 + 0.1}] [expr {$y_vdd - 0.9}] [expr {$rl_x1 - 0.1}] [expr {$y_vdd + 0.9}]
 label_port VDD m1 [expr {($rl_x0 + $rl_x1) / 2.0}] $y_vdd
 
-# output buses
-set cgout_xs [drop_positions $cgc -1e9 1e9]
-set csout_xs [drop_positions $cas -1e9 1e9]
-set cg_bus_x0 [expr {min([lindex $cgout_xs 0], $rl_x0) - 0.5}]
-set cg_bus_x1 [expr {$rl_x1 + 0.5}]
-set cs_bus_x0 [expr {min([lindex $csout_xs 0], $rl_x0) - 0.5}]
-set cs_bus_x1 [expr {max([lindex $csout_xs end], $rl_x1) + 0.5}]
-hwire m2 $cg_bus_x0 $cg_bus_x1 $y_cgout 1.2
-hwire m2 $cs_bus_x0 $cs_bus_x1 $y_csout 0.8
-bar_drop $cgc b $cgout_xs $y_cgout
-foreach x $cgout_xs {
-    cut via2 [expr {$x - 0.2}] [expr {$y_cgout - 0.4}] [expr {$x + 0.2}] [expr {$y_cgout + 0.4}]
-}
+# Output drops from every cascode unit, clear of the CSOUT stub, which
+# crosses the CGOUT drops' height
 set x_mid   [expr {($rl_x0 + $rl_x1) / 2.0}]
 set x_cgout [expr {$x_mid - $rl_pitch / 2.0}]
 set x_csout [expr {$x_mid + $rl_pitch / 2.0}]
-set csout_xs [without $csout_xs [concat $cgout_xs [list $x_csout]] 1.2]
-bar_drop $cas b $csout_xs $y_csout
-foreach x $csout_xs {
-    cut via2 [expr {$x - 0.2}] [expr {$y_csout - 0.25}] [expr {$x + 0.2}] [expr {$y_csout + 0.25}]
+set bus_xs(cg) [list $rl_x0 $rl_x1]
+set bus_xs(cs) [list $rl_x0 $rl_x1 $ceq_tap]
+foreach {device y cut_half} [list cg $y_cgout 0.4 cs $y_csout 0.25] {
+    foreach run [runs_of $casc $device] {
+        set xs [without [unit_drops $run] [list $x_csout] 1.2]
+        if {![llength $xs]} {
+            error "the $device cascode run at [dict get $run xc] um has no way up to its output"
+        }
+        bar_drop $run b $xs $y
+        foreach x $xs {
+            cut via2 [expr {$x - 0.2}] [expr {$y - $cut_half}] [expr {$x + 0.2}] [expr {$y + $cut_half}]
+        }
+        lappend bus_xs($device) {*}$xs
+    }
+}
+foreach {device y width} [list cg $y_cgout 1.2 cs $y_csout 0.8] {
+    set xs [lsort -real $bus_xs($device)]
+    hwire m2 [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}] $y $width
 }
 
 # Output pins above the array, placed alike about its centre. The CGOUT
@@ -804,18 +1009,12 @@ foreach {name x y} [list CGOUT $x_cgout $y_cgout CSOUT $x_csout $y_csout] {
 # ---------------------------------------------------------------------------
 # Delay equaliser
 # ---------------------------------------------------------------------------
-# It sits above the CG cascode. On CSOUT, that bus is run out to it under
-# the CGOUT drops, and its tap lies between two of them.
+# It sits above the left end of the cascode row, on the first drop of its
+# output.
 set ceq_bw [expr {$size(ceq_w) + 1.86}]
 set ceq_bh [expr {$size(ceq_l) + 0.4}]
-if {$size(ceq_output) eq "CGOUT"} {
-    set tx [lindex $cgout_xs 0]
-    set ty $y_cgout
-} else {
-    set tx [expr {[lindex $cgout_xs 0] + 1.2}]
-    set ty $y_csout
-    hwire m2 [expr {$tx - 0.5}] $cs_bus_x0 $y_csout 0.8
-}
+set tx $ceq_tap
+set ty [expr {$size(ceq_output) eq "CGOUT" ? $y_cgout : $y_csout}]
 set ceq_x  [expr {$tx - 1.5 + $ceq_bw / 2.0}]
 set ceq_y  [expr {$y_cgout + 2.0 + $ceq_bh / 2.0}]
 set ceq [mim $size(ceq_w) $size(ceq_l) $ceq_x $ceq_y]
@@ -862,10 +1061,9 @@ label_port RFIN m4 $rf_top_x [expr {$gy1 - 1.3}]
 foreach y [list -1.5 $rail_sw_bottom $rail_sw_top [dict get $cgdec rail_bottom] [dict get $cgdec rail_top]] {
     tap_row $gx0 $gx1 $y
 }
-foreach {y x1} [list [dict get $sink rail_bottom] [dict get $sink x1] \
-                     [dict get $sink rail_top] [dict get $sink x1] \
-                     [dict get $cg rail_top] $rows_x1 \
-                     [dict get $cgc rail_top] $rows_x1 \
+foreach {y x1} [list [dict get $main rail_top] $rows_x1 \
+                     [dict get $casc rail_bottom] $rows_x1 \
+                     [dict get $casc rail_top] $rows_x1 \
                      $ceq_y $ceq_tap_x] {
     tap_row $gx0 $x1 $y
 }
@@ -898,5 +1096,9 @@ foreach name {RFIN CGOUT CSOUT SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS TRIM3 TRIM2 
 }
 gds write $out_dir/gumbal_core.gds
 feedback save $out_dir/gumbal_core.feedback
-puts "gumbal_core: [expr {($gx1 - $gx0)}] x [expr {($gy1 - $gy0)}] um"
+puts [format "gumbal_core: %.1f x %.1f um" [expr {$gx1 - $gx0}] [expr {$gy1 - $gy0}]]
+puts [format "gumbal_core: CG and CS units %s, %d fingers each, %d diffusion breaks" \
+    $pattern_text $nf_unit [dict get $main breaks]]
+puts [format "gumbal_core: centroids from the row centre, CG %+.3f um, CS %+.3f um" \
+    [expr {abs($centroid(cg)) < 5e-4 ? 0.0 : $centroid(cg)}] [expr {abs($centroid(cs)) < 5e-4 ? 0.0 : $centroid(cs)}]]
 quit -noprompt

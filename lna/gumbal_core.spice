@@ -1,9 +1,12 @@
 * ---------------------------------------------------------------------------
 * gumbal_core.spice    CG and CS stages with trimmed degeneration
 * ---------------------------------------------------------------------------
-* Fingers are 5 um wide (10 um in the MOS capacitors and trim switches).
-* Junction areas follow the usual shared-diffusion count: drain strips
-* int((nf+1)/2), source strips int((nf+2)/2), 0.29 um long.
+* Fingers are 5 um wide (4 um in the CG cascode, 10 um in the MOS
+* capacitors and trim switches). Junction areas follow the usual
+* shared-diffusion count, drain strips int((nf+1)/2) and source strips
+* int((nf+2)/2), 0.29 um long, counted over each run of the drawn CG and
+* CS row. That row holds 40 um units (S G S G SS G SS G S G S), so the CG
+* has 25 source strips, its cascode 20 and the CS and its cascode 38.
 * Every res_generic_po carries its two contact heads in r, because the
 * kit's model holds the body alone: 152 ohm a poly contact and floor(w/0.34)
 * contacts an end, as drawn.
@@ -16,13 +19,15 @@
 * ---------------------------------------------------------------------------
 * 1.2 mA in moderate inversion for gm + gmb near 21 mS, Rin near 48 ohm
 XMcg    CGMID CGBIAS RFIN VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
-+       ad=29 as=30.45 pd=211.6 ps=222.2
++       ad=29 as=36.25 pd=211.6 ps=264.5
 
 * Cascode, gate at VDD through its filter. It takes the R_cg term out of
 * Rin. Narrower than the CG, because its drain capacitance sets most of the
-* CG path delay.
-XMcgc   CGOUT CGCAS CGMID VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+       ad=17.4 as=18.85 pd=127 ps=137.5
+* CG path delay. Each unit has six 4 um fingers under the CG unit's eight.
+* With 3 um fingers the narrow-width threshold cost 0.2 dB of CG path gain
+* and 1.6 degrees at ss_cold.
+XMcgc   CGOUT CGCAS CGMID VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=30
++       ad=17.4 as=23.2 pd=128.7 ps=171.6
 
 * R_cg 240 ohm, fourteen 3.36 kohm units in parallel. A larger R_cg raised
 * the CG path gain past what the CS can follow within its headroom at
@@ -77,14 +82,14 @@ XRcsg   CSBIAS CSGATE VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 * gm near 74 mS at 7 mA, as wide as the 0.9 pF input budget allows. L stays
 * at 0.15 because gamma and flicker both rise with L on this device.
 XMcs    CASSRC CSGATE CSSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
-+       ad=46.4 as=47.85 pd=338.56 ps=349.14
++       ad=46.4 as=55.1 pd=338.56 ps=402.04
 
 * The cascode holds the CS Miller capacitance near 2 Cgd. It is as wide
 * as the CS, because at the fast corners the CS output resistance falls to
 * about 65 ohm and takes a share of the signal current from a narrower
 * cascode's source, which widened the balance spread over the corners.
 XMcas   CSOUT CASBIAS CASSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
-+       ad=46.4 as=47.85 pd=338.56 ps=349.14
++       ad=46.4 as=55.1 pd=338.56 ps=402.04
 
 * R_cs 120 ohm, twenty-eight units, n = 2.0. The lower n of revision 3
 * moves the balance points of the fast corners into the trim range, and
