@@ -26,10 +26,14 @@ proc read_text {path} {
 # ---------------------------------------------------------------------------
 # Core device groups from the extracted netlist
 # ---------------------------------------------------------------------------
-# Rules are tried in order on the terminal nets, lower case.
+# Rules are tried in order on the terminal nets, lower case. The extraction
+# may name either end of a channel as the drain, so the CG and its cascode
+# are matched both ways round.
 set core_rules {
     {fet {* cgbias rfin *}       "CG device"}
+    {fet {rfin cgbias * *}       "CG device"}
     {fet {cgout cgcas * *}       "CG cascode"}
+    {fet {* cgcas cgout *}       "CG cascode"}
     {fet {* sinkbias * *}        "CG sink"}
     {fet {* csgate * *}          "CS device"}
     {fet {* casbias * *}         "CS cascode"}

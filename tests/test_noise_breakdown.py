@@ -86,6 +86,24 @@ def test_known_shares(tmp_path):
     assert first == ["CS", "followers"]
 
 
+# The extraction may name the RFIN end of the CG channel as its drain
+def test_cg_device_either_way_round(tmp_path):
+    folder = write_run(tmp_path / "run")
+    cells = folder / "cells.spice"
+    swapped = cells.read_text().replace("X6 cgmid CGBIAS RFIN VSS", "X6 RFIN CGBIAS cgmid VSS")
+    assert swapped != cells.read_text()
+    cells.write_text(swapped)
+    result = run(folder)
+    assert result.returncode == 0, result.stderr
+    rows = {}
+    for line in result.stdout.splitlines():
+        match = ROW.match(line)
+        if match:
+            rows[match[1].strip()] = (float(match[2]), float(match[4]))
+    assert rows["CG device"] == pytest.approx((0.05, 0.2), abs=1e-4)
+    assert "core, other" not in rows or rows["core, other"] == pytest.approx((0.0, 0.0), abs=1e-4)
+
+
 def test_missing_contribution_fails(tmp_path):
     result = run(write_run(tmp_path / "run", total_scale=1.05))
     assert result.returncode != 0 and result.stdout == ""
