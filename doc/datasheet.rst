@@ -198,7 +198,7 @@ The five lock corners are the following. R and C name the kit's resistor and cap
      - 85 C
      - high
 
-The table below gives every row of the specification and the project's trim and CS current rows at each lock corner, from one whole run of ``signoff run signoff/gumbal.toml`` on revision 3 of the trim range (spec/values.csv, mark X, model rows M). Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses, and the untrimmed imbalance is printed beside the trimmed one. The headroom rows are in section 7.
+The table below gives every row of the specification and the project's trim and CS current rows at each lock corner, from one whole run of ``signoff run signoff/gumbal.toml`` on revision 3 of the trim range with the CG and CS drawn as interdigitated units (spec/values.csv, mark X, model rows M). Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses, and the untrimmed imbalance is printed beside the trimmed one. The headroom rows are in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -216,70 +216,70 @@ The table below gives every row of the specification and the project's trim and 
    * - Gain, lowest 0.4 to 2.5 GHz (dB)
      - at least 10
      - X
-     - 15.96
-     - 15.84
-     - 15.71
-     - 13.70
-     - 13.73
+     - 15.74
+     - 15.58
+     - 15.47
+     - 13.57
+     - 13.54
      - met
    * - NF at 0.9 GHz (dB)
      - at most 4.5
      - X
-     - 4.42
-     - 3.86
-     - 5.16
-     - 5.36
-     - 4.99
+     - 4.44
+     - 3.88
+     - 5.18
+     - 5.38
+     - 5.02
      - out of reach, missed at three corners
    * - NF at 2.45 GHz (dB)
      - at most 5.0
      - X
-     - 4.97
-     - 4.50
-     - 5.89
-     - 6.11
-     - 5.94
-     - out of reach, missed at three corners
+     - 5.06
+     - 4.60
+     - 6.00
+     - 6.21
+     - 6.05
+     - out of reach, missed at four corners
    * - S11, highest 0.4 to 2.5 GHz (dB)
      - at most -8
      - X
-     - -9.67
-     - -9.27
-     - -9.82
-     - -9.17
-     - -8.36
+     - -9.37
+     - -8.96
+     - -9.51
+     - -8.96
+     - -8.18
      - met
    * - Imbalance after trim (dB)
      - at most 1.0
      - X
-     - 0.08
-     - 0.07
-     - 0.06
-     - 0.01
+     - 0.12
      - 0.03
+     - 0.01
+     - 0.01
+     - 0.11
      - met
    * - Imbalance at code 8 (dB)
      - printed
      - X
-     - 1.17
-     - 1.39
-     - 0.20
-     - 0.11
-     - 0.65
+     - 1.22
+     - 1.50
+     - 0.15
+     - 0.23
+     - 0.57
      -
    * - Chosen code, with a spare code at each end (trim_spare)
      - 1 to 14
      - X
      - 3
      - 2
-     - 10
      - 9
-     - 4
+     - 10
+     - 5
      - met
    * - Largest step between neighbouring codes (trim_step, dB)
      - at most 0.75
      - X
-     - 0.63
+     - 0.64
      -
      -
      - 0.56
@@ -288,11 +288,11 @@ The table below gives every row of the specification and the project's trim and 
    * - Phase error at the chosen code (deg)
      - at most 10
      - X
-     - 5.70
-     - 7.22
-     - 2.79
-     - 4.32
-     - 4.65
+     - 6.67
+     - 8.66
+     - 3.88
+     - 4.69
+     - 5.11
      - met
    * - CS current spread over codes 8, 0 and 15 (cs_current_codes, %)
      - at most 10
@@ -315,38 +315,38 @@ The table below gives every row of the specification and the project's trim and 
    * - Model against transistors, gain at 2.45 GHz (dB)
      - at most 0.5
      - M
-     - 0.001
-     - 0.001
-     - 0.013
-     - 0.003
+     - 0.000
+     - 0.002
+     - 0.012
+     - 0.002
      - 0.001
      - met
    * - Transient gain from enable (dB)
      - at least 10
      - X
-     - 16.01
-     - 15.89
-     - 15.78
-     - 13.76
-     - 13.78
+     - 15.79
+     - 15.63
+     - 15.55
+     - 13.63
+     - 13.60
      - met
    * - Lowest real part of port impedances (ohm)
      - at least 0
      - X
-     - 2.45
-     - 2.29
-     - 2.65
-     - 2.51
-     - 2.24
+     - 2.38
+     - 2.23
+     - 2.57
+     - 2.44
+     - 2.17
      - met
    * - Start-up time (us)
      - at most 5
      - X
-     - 2.86
+     - 2.87
      - 3.26
-     - 2.21
-     - 2.21
-     - 3.21
+     - 2.22
+     - 2.22
+     - 3.22
      - met
 
 Supply power is specified at tt only. The trim step row is held at tt and ff_hot_rclow, where the balance point sits at the large and at the small steps, and the steps at the other corners are given in section 9. The model row compares the model's differential gain at 2.45 GHz with the transistors' at every code and gives the largest difference (section 10).
@@ -366,24 +366,24 @@ The mismatch run takes 30 fixed-seed samples at tt and 30 at ff_hot_rclow, with 
      - ff_hot_rclow, worst of 30
    * - Imbalance after trim (dB)
      - at most 1.0
-     - 0.18 (sample 2)
-     - 0.06 (sample 26)
+     - 0.21 (sample 2)
+     - 0.06 (sample 25)
    * - Phase error at the chosen code (deg)
      - at most 10
-     - 6.95 (sample 12)
-     - 5.28 (sample 12)
+     - 8.21 (sample 2)
+     - 5.77 (sample 12)
    * - Chosen codes (trim_spare_mc)
      - 1 to 14
      - 2 to 4
-     - 7 to 13
+     - 7 to 14
    * - Imbalance at code 8 (dB)
      - printed
-     - 1.50 (sample 25)
-     - 0.43 (sample 11)
+     - 1.67 (sample 2)
+     - 0.51 (sample 23)
    * - Largest step between neighbouring codes (dB)
      - printed
-     - 0.71 (sample 13)
-     - 0.61 (sample 13)
+     - 0.68 (sample 15)
+     - 0.60 (sample 15)
 
 6.3 Stretch rows
 ----------------
@@ -405,28 +405,28 @@ The stretch rows gate nothing. Their figures are the following.
    * - Input 1 dB compression at 900 MHz (dBm)
      - at least -15
      - M
-     - -10.46
-     - -12.80
-     - -12.70
-     - -9.45
-     - -10.45
+     - -10.44
+     - -12.76
+     - -12.66
+     - -9.35
+     - -10.35
    * - NF at 0.9 GHz at typical (dB)
      - at most 3.5
      - X
-     - 4.42
+     - 4.44
      -
      -
      -
      -
 
-The compression point is met at every corner. The typical noise figure misses its goal by 0.92 dB.
+The compression point is met at every corner. The typical noise figure misses its goal by 0.94 dB.
 
 6.4 Rows not met
 ----------------
 
-Both noise rows are missed at the three hot lock corners. They carry out_of_reach in the locked limits, with three attempt records in doc/attempts/ (noise_first_cut.rst, noise_revision2_schematic.rst and noise_revision2_extracted.rst), and signoff/pending holds them beside one unbuilt part of the layout (section 13). The best figures are the X figures of section 6.1. Against revision 2 they rose by 0.03 to 0.05 dB at 0.9 GHz and moved by -0.01 to +0.03 dB at 2.45 GHz. At tt and 0.9 GHz the CS device and the larger degeneration at code 8 each add about 0.03 to F - 1 against revision 2.
+The noise row at 0.9 GHz is missed at the three hot lock corners, and the row at 2.45 GHz at those and at tt (5.06 dB). They carry out_of_reach in the locked limits, with three attempt records in doc/attempts/ (noise_first_cut.rst, noise_revision2_schematic.rst and noise_revision2_extracted.rst), and signoff/pending holds them. The best figures are the X figures of section 6.1. Against revision 2 the trim range of revision 3 raised them by 0.03 to 0.05 dB at 0.9 GHz and moved them by -0.01 to +0.03 dB at 2.45 GHz, and at tt and 0.9 GHz the CS device and the larger degeneration at code 8 each add about 0.03 to F - 1. The interdigitated CG and CS of section 13 then raised them by 0.02 to 0.03 dB at 0.9 GHz and by 0.09 to 0.12 dB at 2.45 GHz, through the capacitance that the pattern adds at RFIN (doc/design_notes.rst, section 9.2).
 
-The blocking term is the CS device, which gives 0.79 of F - 1 at tt and 0.9 GHz against 0.45 budgeted (section 8). Its drain noise is near twice 4kT gm at the circuit's current density, and at 85 C it rises with the absolute temperature, about 1.2 times, while the source stays at 290 K. The CS transconductance cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.36 dB) and more current breaks the CS headroom at ss_hot_rclow. Closing the rows needs a change of architecture or of the power and input-capacitance budgets.
+The blocking term is the CS device, which gives 0.79 of F - 1 at tt and 0.9 GHz against 0.45 budgeted (section 8). Its drain noise is near twice 4kT gm at the circuit's current density, and at 85 C it rises with the absolute temperature, about 1.2 times, while the source stays at 290 K. The CS transconductance cannot grow, because a wider CS breaks the S11 row at ff_hot_rchigh (-8.18 dB) and more current breaks the CS headroom at ss_hot_rclow. Closing the rows needs a change of architecture or of the power and input-capacitance budgets.
 
 7. Operating point
 ==================
@@ -466,7 +466,7 @@ The headroom bench (benches/headroom.sp) reads the operating point at the end of
      - 5.40, 5.40
      - 8.44, 8.58
      - 8.02, 8.00
-     - 6.14, 5.98
+     - 6.14, 5.97
    * - Current of each follower (mA)
      - 1.97
      - 1.92
@@ -476,19 +476,19 @@ The headroom bench (benches/headroom.sp) reads the operating point at the end of
    * - Smallest Vds - Vdsat at code 8 (mV)
      - 161, CS replica
      - 125, CG sink
-     - 107, CG
+     - 108, CG
      - 161, CS
      - 175, CS
    * - Smallest Vds - Vdsat at code 0 (mV)
      - 124, CS
      - 106, CS
-     - 107, CG
+     - 108, CG
      - 115, CS
      - 129, CS
    * - Smallest Vds - Vdsat at code 15 (mV)
      - 166, CG sink
      - 125, CG sink
-     - 107, CG
+     - 108, CG
      - 169, CG sink
      - 181, CG sink
    * - CG gate replica pfet Vds - Vdsat (mV)
@@ -534,7 +534,7 @@ The same bench was run at both supply ends by ``signoff sim signoff/gumbal.toml 
      - 0.502
      - 0.544
      - 42
-     - 107
+     - 108
      - 139
    * - ff_hot_rclow
      - 0.505
@@ -567,68 +567,68 @@ The noise figure comes from .noise with a noiseless 50 ohm source and F = 1 + in
      - Share
    * - CS device
      - 0.792
-     - 44.8 %
-     - 0.758
-     - 35.4 %
+     - 44.6 %
+     - 0.764
+     - 34.7 %
    * - Followers
-     - 0.187
-     - 10.6 %
-     - 0.308
-     - 14.4 %
+     - 0.191
+     - 10.7 %
+     - 0.327
+     - 14.8 %
    * - R_cg
-     - 0.202
-     - 11.4 %
-     - 0.243
+     - 0.204
+     - 11.5 %
+     - 0.250
      - 11.4 %
    * - Sink resistor
      - 0.181
-     - 10.3 %
+     - 10.2 %
      - 0.180
-     - 8.4 %
+     - 8.2 %
    * - CG device
-     - 0.025
+     - 0.026
      - 1.4 %
-     - 0.143
+     - 0.148
      - 6.7 %
    * - Degeneration
      - 0.117
      - 6.6 %
      - 0.112
-     - 5.2 %
+     - 5.1 %
    * - CG sink
      - 0.105
-     - 6.0 %
-     - 0.109
-     - 5.1 %
+     - 5.9 %
+     - 0.108
+     - 4.9 %
    * - R_cs
      - 0.086
      - 4.8 %
-     - 0.091
+     - 0.092
      - 4.2 %
    * - CG cascode
-     - 0.010
-     - 0.6 %
-     - 0.078
-     - 3.6 %
+     - 0.013
+     - 0.7 %
+     - 0.095
+     - 4.3 %
    * - CS cascode, follower bias, follower sinks, trim switches and the rest
-     - 0.061
-     - 3.4 %
-     - 0.117
-     - 5.5 %
+     - 0.063
+     - 3.5 %
+     - 0.128
+     - 5.8 %
    * - Total F - 1
-     - 1.767
+     - 1.776
      -
-     - 2.138
+     - 2.203
      -
    * - NF
-     - 4.42 dB
+     - 4.43 dB
      -
-     - 4.97 dB
+     - 5.05 dB
      -
 
 The CG device cancels to 1.4 percent of F - 1 at 0.9 GHz. At 2.45 GHz the CG path's extra delay leaves more of its noise in the difference, and the drain poles lower the gain ahead of the followers, so their share grows. Noise figure against frequency at each corner is in section 12.
 
-The CS term at tt and 0.9 GHz can be followed from its parts. ``make cs-noise`` (benches/cs_noise.sp, the cs_noise bench of scripts/datasheet.toml, run by ``signoff sim`` at tt and at 27 and 85 C) runs a lone copy of the CS device (320 um, L = 0.15 um) at the circuit's 7 mA, with its Vds of 0.29 V and its source drop read from the operating point of the LNA with the core extracted. Its drain noise is 1.96 times 4kT gm at 0.9 GHz and 1.80 at 2.45 GHz, of which 1.68 is white and the rest flicker. At 0.7 mA the factor is 1.48 (1.44 at 2.45 GHz), and at 85 C and 7 mA it is 1.97. Over gm Rs (73.9 mS and 50 ohm) the factor of 1.96 gives 0.531. The 5 pF DC block and the CS input form a divider with a ratio k of 0.904 into the CS gate at 0.9 GHz (cs_gate_ratio_0g9 from ``signoff sim signoff/gumbal.toml ac --corner tt``, mark X), and 1/k^2 = 1.224 raises the term to 0.650. The breakdown gives 0.792, which leaves a factor of 1.22 that the run does not split. Two contributors are estimated. The CS path at code 8 is about 1.1 dB stronger than the CG path, because tt balances at code 3, which weights the CS noise by (2 A_cs/(A_cg + A_cs))^2, about 1.14. Rin of 49 ohm against Rs weights it by \|(Rs + Zin)/(2 Zin)\|^2, about 1.0 to 1.05.
+The CS term at tt and 0.9 GHz can be followed from its parts. ``make cs-noise`` (benches/cs_noise.sp, the cs_noise bench of scripts/datasheet.toml, run by ``signoff sim`` at tt and at 27 and 85 C) runs a lone copy of the CS device (320 um, L = 0.15 um) at the circuit's 7 mA, with its Vds of 0.29 V and its source drop read from the operating point of the LNA with the core extracted. Its drain noise is 1.96 times 4kT gm at 0.9 GHz and 1.80 at 2.45 GHz, of which 1.68 is white and the rest flicker. At 0.7 mA the factor is 1.48 (1.44 at 2.45 GHz), and at 85 C and 7 mA it is 1.97. Over gm Rs (73.9 mS and 50 ohm) the factor of 1.96 gives 0.531. The 5 pF DC block and the CS input form a divider with a ratio k of 0.900 into the CS gate at 0.9 GHz (cs_gate_ratio_0g9 from the ac bench of ``signoff run signoff/gumbal.toml`` at tt, mark X), and 1/k^2 = 1.236 raises the term to 0.656. The breakdown gives 0.792, which leaves a factor of 1.21 that the run does not split. Two contributors are estimated. The CS path at code 8 is about 1.2 dB stronger than the CG path, because tt balances at code 3, which weights the CS noise by (2 A_cs/(A_cg + A_cs))^2, about 1.15. Rin of 49 ohm against Rs weights it by \|(Rs + Zin)/(2 Zin)\|^2, about 1.0 to 1.05.
 
 9. Trim
 =======
@@ -651,29 +651,29 @@ The trim search (trim/search.py, ``make trim``) steps the word through all 16 co
    * - Lock corners
      - 2 to 10
      - 2, 5
-     - 1.39 dB (ss_cold)
-     - 0.08 dB (tt)
+     - 1.50 dB (ss_cold)
+     - 0.12 dB (tt)
    * - 30 mismatch samples at tt
      - 2 to 4
      - 2, 11
-     - 1.50 dB (sample 25)
-     - 0.18 dB (sample 2)
+     - 1.67 dB (sample 2)
+     - 0.21 dB (sample 2)
    * - 30 mismatch samples at ff_hot_rclow
-     - 7 to 13
-     - 7, 2
-     - 0.43 dB (sample 11)
-     - 0.06 dB (sample 26)
+     - 7 to 14
+     - 7, 1
+     - 0.51 dB (sample 23)
+     - 0.06 dB (sample 25)
    * - Six crossings
-     - 2 to 7
-     - 2, 8
-     - 1.47 dB (tt, 1.98 V, -20 C)
-     - 0.09 dB (ss, 1.62 V, 85 C, high R and C)
+     - 2 to 6
+     - 2, 9
+     - 1.54 dB (tt, 1.98 V, -20 C)
+     - 0.10 dB (ff, 1.98 V, -20 C, high R and C)
 
-Over all 71 runs the lowest code is 2 and the highest 13, so two codes stay spare at each end. At tt the balance point is code 3. Codes 0 and 15 give +1.42 and -1.85 dB of imbalance (OUTP over OUTN), and the step between neighbouring codes falls from 0.63 dB (code 0 to 1) to 0.07 dB (code 14 to 15), because each code adds the same conductance. The largest step is 0.63 dB at tt and ss_cold, 0.62 dB at ss_hot_rclow and 0.56 dB at ff_hot_rclow and ff_hot_rchigh, 0.69 dB at ff, 1.98 V, -20 C, high R and C, and 0.71 dB in one tt mismatch sample, all within 0.75 dB.
+Over all 71 runs the lowest code is 2 and the highest 14, so two codes stay spare at the bottom and one at the top, which one ff_hot_rclow mismatch sample (sample 23) reaches. At tt the balance point is code 3. Codes 0 and 15 give +1.39 and -1.90 dB of imbalance (OUTP over OUTN), and the step between neighbouring codes falls from 0.64 dB (code 0 to 1) to 0.07 dB (code 14 to 15), because each code adds the same conductance. The largest step is 0.64 dB at tt, 0.63 dB at ss_cold, 0.62 dB at ss_hot_rclow and 0.56 dB at ff_hot_rclow and ff_hot_rchigh, 0.70 dB at ff, 1.98 V, -20 C, high R and C, and 0.68 dB in one tt mismatch sample, all within 0.75 dB.
 
-Code 8 is the middle of the chosen codes. In dB it sits 0.6 dB above the middle of the corner spread of the code 8 imbalance (-1.47 to +0.20 dB, OUTP over OUTN), because the steps shrink with the code. For the same reason the mismatch samples spread over few codes at tt and over many at ff_hot_rclow. The corner spread comes from the bias. The constant-gm core holds the CG transconductance near 1/R, while the lightly degenerated CS runs near velocity saturation and its transconductance does not follow.
+Code 8 is the middle of the chosen codes. In dB it sits 0.7 dB above the middle of the corner spread of the code 8 imbalance (-1.54 to +0.23 dB, OUTP over OUTN), because the steps shrink with the code. For the same reason the mismatch samples spread over few codes at tt and over many at ff_hot_rclow. The corner spread comes from the bias. The constant-gm core holds the CG transconductance near 1/R, while the lightly degenerated CS runs near velocity saturation and its transconductance does not follow.
 
-The phase error at the chosen code is 5.70 deg at tt and 7.22 deg at worst at the lock corners (ss_cold), 6.95 deg in the mismatch samples and 7.8 deg at ff, 1.98 V, -20 C, high R and C, against 1.5 deg at most in revision 2. The junction and overlap capacitance of the off switches bypasses part of the degeneration at 2.45 GHz, so the CS path leads most at the low codes (7.16 deg at code 0 at tt), where tt now balances. Imbalance against code at each corner is in section 12.
+The phase error at the chosen code is 6.67 deg at tt and 8.66 deg at worst at the lock corners (ss_cold), 8.21 deg in the mismatch samples and 9.39 deg at ff, 1.98 V, -20 C, high R and C, against 1.5 deg at most in revision 2. The junction and overlap capacitance of the off switches bypasses part of the degeneration at 2.45 GHz, so the phase error is largest at the low codes (7.98 deg at code 0 at tt), where tt now balances. The interdigitated core of section 13 added 0.4 to 1.4 deg at the lock corners, because the lines that join the CG units load CGMID (doc/design_notes.rst, section 9.2). Imbalance against code at each corner is in section 12.
 
 10. Behavioural model
 =====================
@@ -712,49 +712,49 @@ The figures below come from the model bench in ``signoff run signoff/gumbal.toml
      - ff_hot_rclow
      - ff_hot_rchigh
    * - gain_err_db (dB)
-     - 0.0006
-     - 0.0014
-     - 0.0128
-     - 0.0028
-     - 0.0008
+     - 0.0003
+     - 0.0023
+     - 0.0122
+     - 0.0021
+     - 0.0010
    * - Code of the largest error
-     - 0
+     - 1
      - 0
      - 0
      - 0
      - 0
    * - p1db_dbm (dBm)
-     - -10.46
-     - -12.80
-     - -12.70
-     - -9.45
-     - -10.45
+     - -10.44
+     - -12.76
+     - -12.66
+     - -9.35
+     - -10.35
    * - Transistor gain drop at -10 dBm (dB)
-     - 1.26
-     - 2.05
-     - 1.97
-     - 0.97
-     - 1.20
+     - 1.25
+     - 2.03
+     - 1.95
+     - 0.95
+     - 1.17
    * - Noise figure used (dB)
-     - 4.97
-     - 4.50
-     - 5.89
-     - 6.11
-     - 5.94
+     - 5.06
+     - 4.60
+     - 6.00
+     - 6.21
+     - 6.05
 
 10.4 Records outside CI
 -----------------------
 
-``make model-sweeps`` (model/sweeps.tcl) runs the model at every lock corner with the parameters of the last whole sign-off run and a 0.05 dB power sweep, and prints the 1 dB point and the model's imbalance (OUTP over OUTN) at every code. On the parameters of the revision 3 sign-off run of section 10.3 it gave the following.
+``make model-sweeps`` (model/sweeps.tcl) runs the model at every lock corner with the parameters of the last whole sign-off run and a 0.05 dB power sweep, and prints the 1 dB point and the model's imbalance (OUTP over OUTN) at every code. On the parameters of the sign-off run of section 10.3 it gave the following.
 
 ::
 
     Corner         P1dB (dBm)  Imbalance at codes 0 to 15 (dB, OUTP over OUTN)
-    tt                 -10.46  +1.42 +0.79 +0.31 -0.07 -0.38 -0.63 -0.84 -1.02 -1.17 -1.30 -1.42 -1.53 -1.62 -1.70 -1.78 -1.84
-    ss_cold            -12.80  +1.17 +0.55 +0.07 -0.30 -0.60 -0.86 -1.07 -1.25 -1.39 -1.52 -1.64 -1.75 -1.84 -1.92 -2.00 -2.07
-    ss_hot_rclow       -12.70  +2.75 +2.13 +1.66 +1.28 +0.98 +0.73 +0.51 +0.33 +0.19 +0.05 -0.07 -0.18 -0.28 -0.36 -0.44 -0.51
-    ff_hot_rclow        -9.44  +2.36 +1.80 +1.38 +1.05 +0.79 +0.57 +0.39 +0.23 +0.10 -0.01 -0.11 -0.20 -0.28 -0.35 -0.41 -0.47
-    ff_hot_rchigh      -10.45  +1.61 +1.05 +0.63 +0.30 +0.04 -0.18 -0.37 -0.52 -0.64 -0.76 -0.86 -0.95 -1.03 -1.10 -1.16 -1.22
+    tt                 -10.44  +1.39 +0.75 +0.27 -0.11 -0.42 -0.67 -0.89 -1.07 -1.22 -1.35 -1.47 -1.57 -1.67 -1.75 -1.83 -1.89
+    ss_cold            -12.76  +1.08 +0.45 -0.03 -0.41 -0.71 -0.96 -1.18 -1.36 -1.50 -1.63 -1.75 -1.86 -1.95 -2.04 -2.11 -2.18
+    ss_hot_rclow       -12.66  +2.71 +2.09 +1.61 +1.24 +0.93 +0.68 +0.46 +0.28 +0.14 -0.00 -0.13 -0.23 -0.33 -0.42 -0.50 -0.57
+    ff_hot_rclow        -9.35  +2.50 +1.93 +1.51 +1.18 +0.91 +0.69 +0.51 +0.36 +0.22 +0.11 +0.01 -0.08 -0.16 -0.23 -0.30 -0.35
+    ff_hot_rchigh      -10.35  +1.71 +1.14 +0.72 +0.38 +0.12 -0.10 -0.29 -0.44 -0.57 -0.68 -0.79 -0.87 -0.95 -1.02 -1.09 -1.14
 
 The 1 dB points agree with the 0.25 dB sweeps of section 10.3 within 0.01 dB, and the model's imbalance at code 8 lies within 0.02 dB of the trim search's untrimmed figures of section 6.1.
 
@@ -772,28 +772,28 @@ The 1 dB points agree with the 0.25 dB sweeps of section 10.3 within 0.01 dB, an
      - p1db_dbm (dBm)
      - Transistor gain drop at -10 dBm (dB)
    * - ss, 1.62 V, 85 C, high R and C
-     - 0.0013
-     - -13.90
-     - 2.44
+     - 0.0018
+     - -13.85
+     - 2.41
    * - ff, 1.98 V, -20 C, low R and C
      - 0.0004
-     - -10.18
-     - 1.28
+     - -10.12
+     - 1.25
    * - ff, 1.98 V, -20 C, high R and C
      - 0.0004
-     - -10.52
-     - 1.33
+     - -10.46
+     - 1.31
    * - ss, 1.62 V, -20 C, low R and C
-     - 0.0111
-     - -11.72
-     - 1.71
+     - 0.0114
+     - -11.70
+     - 1.70
    * - tt, 1.62 V, 85 C
-     - 0.0024
-     - -12.51
-     - 1.86
+     - 0.0014
+     - -12.46
+     - 1.84
    * - tt, 1.98 V, -20 C
      - 0.0002
-     - -10.47
+     - -10.49
      - 1.30
 
 11. Logic
@@ -828,16 +828,22 @@ The plots below are made by ``make plots`` (scripts/plots.py) from the whole sig
 
 .. figure:: gumbal_core_layout.png
 
-   The drawn core, 159.5 x 139.3 um.
+   The drawn core, 157.1 x 141.3 um.
 
 13. Layout
 ==========
 
-gumbal_core is drawn by layout/gumbal_core.tcl in Magic from the kit's device generators, without a router, and is built by ``make layout`` (159.5 x 139.3 um). ``signoff run signoff/gumbal_core.toml`` passes with zero DRC errors and an LVS match, and the planted layout fault (a trim segment left unconnected) fails LVS as it must. The same run meets the core gain row (at least 10 dB at 2.45 GHz and code 8, on ideal bias lines, benches/core.sp) at every lock corner, with 17.60 dB at tt, 17.00 dB at ss_cold, 16.52 dB at ss_hot_rclow, 15.70 dB at ff_hot_rclow and 14.41 dB at ff_hot_rchigh (X).
+gumbal_core is drawn by layout/gumbal_core.tcl in Magic from the kit's device generators, without a router, and is built by ``make layout`` (157.1 x 141.3 um). ``signoff run signoff/gumbal_core.toml`` passes with zero DRC errors and an LVS match, and the planted layout fault (a trim segment left unconnected) fails LVS as it must. The same run meets the core gain row (at least 10 dB at 2.45 GHz and code 8, on ideal bias lines, benches/core.sp) at every lock corner, with 17.40 dB at tt, 16.78 dB at ss_cold, 16.31 dB at ss_hot_rclow, 15.59 dB at ff_hot_rclow and 14.26 dB at ff_hot_rchigh (X).
 
-Revision 3 changed the drawn core as follows. The fixed degeneration branch has four units in place of seven, the trim switches are twice as wide in 10 um fingers, the loads are half-width units (fourteen for R_cg and twenty-eight for R_cs), the CS cascode is 320 um in place of 240 um and the equaliser is 6 x 6 um in place of 10 x 10 um.
+The CG and the CS share one row of interdigitated ratioed units. Every unit is 40 um in eight 5 um fingers at L = 0.15 um, five of them CG and eight CS, in the ratio of the two widths. The units lie in the following order, where runs of one device share their end source strips.
 
-The CG and the CS are drawn as two separate rows side by side, each with its cascode above it, not as the interdigitated ratioed units that the specification asks for, so a gradient across the core moves gm_cs against gm_cg. signoff/pending lists this part. The CGOUT and CSOUT routes are equal in length. The extracted view holds capacitance only, plus the resistor contact heads that layout/extracted.tcl adds by rule, so no other wire or contact resistance is simulated. gumbal_bias and gumbal_sf are not drawn.
+::
+
+    dummy | S | G | S | G | S S | G | S S | G | S | G | S | dummy
+
+The pattern is symmetric, so the centroids of the CG and the CS both lie at the centre of the row (``make layout`` prints 0.000 um for each). Their second moments about it are 13.6 and 13.5 units squared, so a bowed gradient also moves both alike. There are ten diffusion breaks, one between every pair of neighbouring units of different devices, and a dummy finger on VSS closes each end. The cascodes share the row above in the same order, each unit over its own. A CS cascode unit is eight 5 um fingers, and a CG cascode unit is six 4 um fingers with its gate straps on its end fingers, so that its drops line up with those of the CG unit below. Each unit reaches its cascode unit straight up, and a narrow join line for each of CGMID and CASSRC between the rows ties the units together. CGBIAS, CSGATE, CGCAS and CASBIAS run in metal4 along the gate bars of their rows, RFIN in metal4 over the CG units, and CSSRC in metal3 drops from every CS unit down to the degeneration. The CG sink sits under the centre CG unit.
+
+The load resistors are one array of 3.36 kohm units, fourteen for R_cg and twenty-eight for R_cs, spread through each other with a dummy at each end. CGOUT and CSOUT collect the drops of every cascode unit on two buses under the array and leave it on stubs of equal length placed alike about its centre, so their routes are mirror-equal. The trim segments are ratioed 34 ohm units. Section 9.2 of doc/design_notes.rst gives what the interleaving costs against the two separate rows that it replaced. The extracted view holds capacitance only, plus the resistor contact heads that layout/extracted.tcl adds by rule, so no other wire or contact resistance is simulated. gumbal_bias and gumbal_sf are not drawn.
 
 14. Changes from the reference design
 =====================================
@@ -879,7 +885,7 @@ The circuit follows the CG plus CS balun and the balancing condition with a CS d
 15. Runs
 ========
 
-Every figure of this datasheet comes from a run on the revision 3 circuit. The runs are the following.
+Every figure of this datasheet comes from a run on the revision 3 circuit with the CG and CS drawn as interdigitated units. The runs are the following.
 
 .. list-table::
    :header-rows: 1
@@ -888,11 +894,9 @@ Every figure of this datasheet comes from a run on the revision 3 circuit. The r
    * - Command
      - Figures
    * - ``signoff run signoff/gumbal.toml``
-     - sections 6, 7 (lock corners), 9 (lock corners and mismatch), 10.3 and the plots of section 12
+     - sections 6, 7 (lock corners), 8 (DC-block divider into the CS gate), 9 (lock corners and mismatch), 10.3 and the plots of section 12
    * - ``signoff sim signoff/gumbal.toml headroom --corner C --at vdd=1.62,1.98``, each lock corner
      - section 7 (supply ends)
-   * - ``signoff sim signoff/gumbal.toml ac --corner tt``
-     - section 8 (DC-block divider into the CS gate)
    * - ``make noise-breakdown``
      - section 8 (breakdown)
    * - ``make cs-noise``
@@ -901,7 +905,7 @@ Every figure of this datasheet comes from a run on the revision 3 circuit. The r
      - sections 9 (crossings) and 10.5
    * - ``make model-sweeps``
      - section 10.4
-   * - ``signoff run signoff/gumbal_core.toml``
+   * - ``signoff run signoff/gumbal_core.toml`` and ``make layout``
      - section 13
 
 Not run: a resistance extraction of the whole LNA (the trim search did not finish in 600 s with it), a periodic noise analysis (ngspice has none, and the circuit is not clocked), and any measurement of silicon.

@@ -320,61 +320,61 @@ The ac, noise, trim, startup and headroom benches were run once at the six cross
      - Start-up (us)
      - Margins (mV)
    * - ss, 1.62 V, 85 C, high R and C
-     - 15.73
-     - -9.31
-     - 4.80
-     - 5.71
-     - 4, 0.09 dB
-     - 4.8
+     - 15.45
+     - -9.00
+     - 4.82
+     - 5.84
+     - 4, 0.01 dB
+     - 6.0
      - 3.30
      - 126, 221
    * - ff, 1.98 V, -20 C, low R and C
-     - 16.03
-     - -10.06
-     - 4.09
-     - 4.26
-     - 7, 0.04 dB
-     - 6.9
+     - 15.83
+     - -9.79
+     - 4.10
+     - 4.32
+     - 6, 0.09 dB
+     - 8.2
      - 2.34
      - 128, 739
    * - ff, 1.98 V, -20 C, high R and C
-     - 16.23
-     - -9.76
-     - 3.71
-     - 4.01
-     - 3, 0.01 dB
-     - 7.8
+     - 15.98
+     - -9.45
+     - 3.72
+     - 4.09
+     - 3, 0.10 dB
+     - 9.4
      - 3.21
-     - 133, 774
+     - 132, 774
    * - ss, 1.62 V, -20 C, low R and C
-     - 15.84
-     - -9.88
-     - 4.22
-     - 4.69
-     - 5, 0.08 dB
-     - 5.5
-     - 2.33
+     - 15.62
+     - -9.58
+     - 4.23
+     - 4.77
+     - 5, 0.03 dB
+     - 6.7
+     - 2.34
      - 101, 321
    * - tt, 1.62 V, 85 C
-     - 15.57
-     - -9.54
-     - 4.93
-     - 5.68
-     - 4, 0.08 dB
-     - 4.5
+     - 15.35
+     - -9.24
+     - 4.95
+     - 5.78
+     - 4, 0.05 dB
+     - 5.3
      - 2.80
      - 122, 230
    * - tt, 1.98 V, -20 C
-     - 16.33
-     - -9.79
-     - 3.94
-     - 4.32
-     - 2, 0.03 dB
-     - 6.6
+     - 16.11
+     - -9.48
+     - 3.95
+     - 4.39
+     - 2, 0.02 dB
+     - 7.8
      - 2.82
      - 116, 701
 
-The table comes from ``make crossings`` on the revision 3 circuit, which also runs the model bench (datasheet, section 10.5). The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.80 and 5.71 dB) and at tt, 1.62 V, 85 C (4.93 and 5.68 dB), for the reasons of section 5. The chosen codes run from 2 to 7 and every step is 0.69 dB or less (section 6). The smallest device margin is 101 mV (ss, 1.62 V, -20 C, low R and C), and the CS current moves by 8.3 percent over the codes at ff, 1.98 V, -20 C, low R and C. Every other row is met at every crossing.
+The table comes from ``make crossings`` on the revision 3 circuit with the CG and CS drawn as interdigitated units (section 9), which also runs the model bench (datasheet, section 10.5). The noise rows are missed at ss, 1.62 V, 85 C, high R and C (4.82 and 5.84 dB) and at tt, 1.62 V, 85 C (4.95 and 5.78 dB), for the reasons of section 5. The chosen codes run from 2 to 6 and every step is 0.70 dB or less (section 6). The phase error is 9.4 deg at ff, 1.98 V, -20 C, high R and C, within its 10 deg row but 1.6 deg above the two-row core, because the CG path carries the extra CGMID capacitance of section 9.2. The smallest device margin is 101 mV (ss, 1.62 V, -20 C, low R and C), and the CS current moves by 8.3 percent over the codes at ff, 1.98 V, -20 C, low R and C. Every other row is met at every crossing.
 
 8. Model
 ========
@@ -402,3 +402,80 @@ The first ``make model-sweeps`` failed at every corner, because it took the last
 tests/faults/rcg_units.patch draws and netlists R_cg with six units instead of seven, so LVS still passes. A first choice swapped the CS gate and CS cascode bias lines at the core instance, which dropped the CS-path gain at 2.45 GHz from 12.6 to -16.0 dB at tt. That failed the gain row at ff_hot_rclow (8.62 dB) but left the OUTN path with no low-pass response, so the model bench stopped instead of fitting it, and the fault did not move a model figure. R_cs with seventeen units instead of fifteen was tried next and left the trimmed imbalance at 0.87 dB at ff_hot_rclow, inside the row. With six R_cg units the trim search leaves 1.20 dB at ff_hot_rclow, so the imbalance row fails, and at tt the model's OUTP gain at code 8 moves from +3.854 to +4.464 (+1.27 dB), its drain pole from 4.58 to 3.67 GHz and its 1 dB point from -10.36 to -10.61 dBm.
 
 The wider range of revision 3 balances a one-unit slip of R_cg, so the fault was redrawn for the half-width units of section 6.3 as the slip that they invite: R_cg keeps the seven units of revision 2, 480 ohm in place of 240 ohm. On a patched copy at tt the trim search then ends at code 15 with 1.22 dB left, and the model's OUTP gain at code 8 moves from +3.84 to +7.34, its drain pole from 4.10 to 1.98 GHz and its 1 dB point from -10.46 to -13.38 dBm (``signoff sim`` of the trim and model benches on the copy, core extracted).
+
+9. Interdigitated CG and CS
+===========================
+
+The CG and the CS were first drawn as two rows side by side, each with its cascode above it, so a gradient across the core moved gm_cs against gm_cg. They now share one row of 40 um units in eight 5 um fingers, five CG units and eight CS units in the order S G S G SS G SS G S G S, with a diffusion break between the units of different devices and a dummy at each end. The cascodes share the row above in the same order. The figures below come from ``signoff sim`` and ``signoff run signoff/gumbal.toml`` with the core extracted, against the last run of the two-row core.
+
+9.1 CG cascode in 3 um fingers
+------------------------------
+
+The first cut gave each CG cascode unit eight 3 um fingers (120 um over five units), so that its gate straps fell where those of the CG unit below lie. The 3 um fingers fall in another model bin than the 5 um ones. At ss_cold the phase error rose from 7.22 to 9.32 deg against a limit of 10, and with the old 5 um device put back into the same extracted netlist it was 7.71 deg, with 0.2 dB more CG-path gain at 2.45 GHz and code 8. Each CG cascode unit is now six 4 um fingers with its straps on the end fingers (layout/gumbal_core.tcl, straps "outer"), which keeps the strap positions of the unit below and gave 8.64 deg at ss_cold.
+
+9.2 What the pattern costs
+--------------------------
+
+Every locked row still holds, apart from the two noise rows that were already out of reach. The figures move as follows (X, code 8 unless the chosen code is named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure, two rows then one row
+     - tt
+     - ss_cold
+     - ss_hot_rclow
+     - ff_hot_rclow
+     - ff_hot_rchigh
+   * - Gain (dB)
+     - 15.96, 15.74
+     - 15.84, 15.58
+     - 15.71, 15.47
+     - 13.70, 13.57
+     - 13.73, 13.54
+   * - NF at 0.9 GHz (dB)
+     - 4.42, 4.44
+     - 3.86, 3.88
+     - 5.16, 5.18
+     - 5.36, 5.38
+     - 4.99, 5.02
+   * - NF at 2.45 GHz (dB)
+     - 4.97, 5.06
+     - 4.50, 4.60
+     - 5.89, 6.00
+     - 6.11, 6.21
+     - 5.94, 6.05
+   * - S11 (dB)
+     - -9.67, -9.37
+     - -9.27, -8.96
+     - -9.82, -9.51
+     - -9.17, -8.96
+     - -8.36, -8.18
+   * - Imbalance at code 8, OUTP over OUTN (dB)
+     - -1.17, -1.22
+     - -1.39, -1.50
+     - +0.20, +0.15
+     - +0.11, +0.23
+     - -0.65, -0.57
+   * - Phase error at the chosen code (deg)
+     - 5.70, 6.67
+     - 7.22, 8.66
+     - 2.79, 3.88
+     - 4.32, 4.69
+     - 4.65, 5.11
+   * - Chosen code
+     - 3, 3
+     - 2, 2
+     - 10, 9
+     - 9, 10
+     - 4, 5
+
+Gain falls by 0.13 to 0.26 dB, S11 rises by 0.18 to 0.31 dB and NF at 2.45 GHz by 0.09 to 0.12 dB. The cause is capacitance that the interleaving adds, read from the extracted netlist. Every line that joins the units of one device crosses the units of the other, and every unit carries its own gate straps and drops. The wiring capacitance rises by 25 fF at CGMID (79 to 104 fF), 37 fF at CASSRC, 22 fF at CSGATE, 11 fF at CSOUT, 9 fF at RFIN and 5 fF at CGOUT. The breaks give each device one source strip more for each run, so the CG source junction at RFIN grows from 34.5 to 40.3 um2 (perimeter 224 to 266 um) and the CS source junction at CSSRC from 54.3 to 61.5 um2. CSGATE loads RFIN through the 5 pF block, so RFIN carries about 35 to 40 fF more in all, which sets the S11 and noise moves. CGMID sits at about 40 ohm, the CG cascode's 1/gm, so its 25 fF delays the CG path and the phase error rises by 0.4 to 1.4 deg, most at the slow corners. The code 8 imbalance moves by -0.11 to +0.12 dB because the two paths lose different amounts at each corner, and the chosen codes move by one at the three hot corners. At ff_hot_rclow the mismatch samples now choose codes 7 to 14, so one code stays spare at the top, as the trim_spare_mc row asks.
+
+Narrower join lines (0.3 um, 0.94 um apart) took 4 fF off CGMID, and narrower gate and RFIN lines (0.4 and 0.6 um) 2 fF off RFIN. The rest comes with the crossings and straps of the pattern. The equaliser was not resized and no run was made with a larger one. The phase error stays within its row, and more CSOUT capacitance lowers the CS-path gain, which moves the balance point to higher codes, where the ff_hot_rclow samples already reach code 14.
+
+9.3 Noise breakdown after the redraw
+------------------------------------
+
+The first ``make noise-breakdown`` on the interdigitated core put the CG device under "core, other", because Magic now names the RFIN end of its channel as the drain and scripts/noise_breakdown.tcl matched the CG and its cascode by terminal order. The script now matches both orders, and the CG device gives 0.026 of F - 1 at 0.9 GHz and 0.148 at 2.45 GHz at tt (datasheet, section 8).

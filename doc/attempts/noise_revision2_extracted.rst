@@ -147,7 +147,7 @@ The noise figure is taken from .noise as F = 1 + inoise^2/(4 k 290 K Rs), with t
 5. With the revision 3 trim range
 =================================
 
-Revision 3 of the trim range (doc/design_notes.rst, section 6) changed the degeneration, the loads and the CS cascode, and it moved the noise figures. The figures below come from ``signoff run signoff/gumbal.toml`` on that circuit, at code 8 with the core extracted, and they are the best figures of both rows.
+Revision 3 of the trim range (doc/design_notes.rst, section 6) changed the degeneration, the loads and the CS cascode, and it moved the noise figures. The figures below come from ``signoff run signoff/gumbal.toml`` on that circuit, at code 8 with the core extracted, and they were the best figures of both rows until the CG and CS were interdigitated (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -179,4 +179,40 @@ Revision 3 of the trim range (doc/design_notes.rst, section 6) changed the degen
      - both missed
 
 NF rose by 0.03 to 0.05 dB at 0.9 GHz and moved by -0.01 to +0.03 dB at 2.45 GHz. At tt and 0.9 GHz the CS device rose from 0.763 to 0.792 of F - 1 and the degeneration, larger at code 8, from 0.092 to 0.117. R_cg stayed at 240 ohm, because a 224 ohm R_cg, tried first, cost a further 0.1 dB at tt. The breakdown at tt from ``make noise-breakdown`` on the same circuit gives the CS device 0.792 of F - 1 at 0.9 GHz and 0.758 at 2.45 GHz, in totals of 1.767 and 2.138, so the blocking term is unchanged.
+
+6. With the CG and CS interdigitated
+====================================
+
+The CG and the CS were then drawn as interdigitated ratioed units in one row (doc/design_notes.rst, section 9). The pattern adds about 35 to 40 fF at RFIN, through the CS gate line and the extra source strips of the breaks, and 25 fF at CGMID. The figures below come from ``signoff run signoff/gumbal.toml`` on that circuit, at code 8 with the core extracted, and they are the best figures of both rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Lock corner
+     - NF 0.9 GHz
+     - NF 2.45 GHz
+     - Rows
+   * - tt
+     - 4.44 dB
+     - 5.06 dB
+     - 2.45 GHz missed
+   * - ss_cold
+     - 3.88 dB
+     - 4.60 dB
+     - met
+   * - ss_hot_rclow
+     - 5.18 dB
+     - 6.00 dB
+     - both missed
+   * - ff_hot_rclow
+     - 5.38 dB
+     - 6.21 dB
+     - both missed
+   * - ff_hot_rchigh
+     - 5.02 dB
+     - 6.05 dB
+     - both missed
+
+NF rose by 0.02 to 0.03 dB at 0.9 GHz and by 0.09 to 0.12 dB at 2.45 GHz, so the row at 2.45 GHz is now missed at tt as well, by 0.06 dB. The breakdown at tt from ``make noise-breakdown`` on the same circuit gives the CS device 0.792 of F - 1 at 0.9 GHz and 0.764 at 2.45 GHz, in totals of 1.776 and 2.203. At 2.45 GHz the followers rose from 0.308 to 0.327 and the CG cascode from 0.078 to 0.095, because the gain ahead of them fell by about 0.2 dB. The blocking term is unchanged.
 

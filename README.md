@@ -2,7 +2,7 @@
 
 Gumbal is an inductorless noise-cancelling balun LNA in SKY130 for the receiver of a wearable sensor-node radio. It takes a single-ended 50 ohm antenna from 868 MHz to 2.45 GHz and drives a mixer differentially. A cascoded common-gate (CG) stage matches the input and gives the non-inverting output, and a cascoded common-source (CS) stage senses the same node and gives the inverting output. With the CS path gain equal to the CG path gain, the CG device's noise cancels in the difference while the signal adds. The CS degeneration is a 4-bit binary trim that balances the outputs. AC-coupled source followers drive the two 200 fF mixer inputs. The signal path uses nfet_01v8 only, at 1.8 V and without forward body bias.
 
-This release carries revision 2 of the input stage and revision 3 of the trim range. In the input stage a replica in the bias cell holds RFIN at the sink's drop plus its saturation voltage and margin, independent of the CG gate-source voltage, and the CG is cascoded with its gate at VDD. The trim range is sized at the worst corner: four fixed degeneration units, switches of 120 um a unit weight, a CS replica that copies the trim so that the CS current holds over the codes, and a 1:10 sink replica whose mismatch no longer sets the spread of the balance point. Every lock corner, crossing and locked mismatch sample chooses a code from 2 to 13. The core (gumbal_core) is drawn in Magic and every row is signed off with it extracted. The bias cell and the followers are still schematics with estimated wire loads.
+This release carries revision 2 of the input stage and revision 3 of the trim range. In the input stage a replica in the bias cell holds RFIN at the sink's drop plus its saturation voltage and margin, independent of the CG gate-source voltage, and the CG is cascoded with its gate at VDD. The trim range is sized at the worst corner: four fixed degeneration units, switches of 120 um a unit weight, a CS replica that copies the trim so that the CS current holds over the codes, and a 1:10 sink replica whose mismatch no longer sets the spread of the balance point. Every lock corner, crossing and locked mismatch sample chooses a code from 2 to 14. The core (gumbal_core) is drawn in Magic, with the CG and the CS as interdigitated ratioed units in one row, and every row is signed off with it extracted. The bias cell and the followers are still schematics with estimated wire loads.
 
 ## 1. Block diagram
 
@@ -54,29 +54,29 @@ The following figures come from `signoff run signoff/gumbal.toml` with gumbal_co
 
 | Row | Limit | tt | ss_cold | ss_hot_rclow | ff_hot_rclow | ff_hot_rchigh | Status |
 |---|---|---|---|---|---|---|---|
-| Gain, lowest 0.4 to 2.5 GHz (dB) | at least 10 | 15.96 | 15.84 | 15.71 | 13.70 | 13.73 | met |
-| NF at 0.9 GHz (dB) | at most 4.5 | 4.42 | 3.86 | 5.16 | 5.36 | 4.99 | out of reach at the hot corners |
-| NF at 2.45 GHz (dB) | at most 5.0 | 4.97 | 4.50 | 5.89 | 6.11 | 5.94 | out of reach at the hot corners |
-| S11, highest 0.4 to 2.5 GHz (dB) | at most -8 | -9.67 | -9.27 | -9.82 | -9.17 | -8.36 | met |
-| Imbalance after trim (dB) | at most 1.0 | 0.08 | 0.07 | 0.06 | 0.01 | 0.03 | met |
-| Imbalance at code 8 (dB) | printed | 1.17 | 1.39 | 0.20 | 0.11 | 0.65 | |
-| Phase error at chosen code (deg) | at most 10 | 5.70 | 7.22 | 2.79 | 4.32 | 4.65 | met |
-| Imbalance, 30 samples, worst (dB) | at most 1.0 | 0.18 | | | 0.06 | | met |
-| Phase error, 30 samples, worst (deg) | at most 10 | 6.95 | | | 5.28 | | met |
+| Gain, lowest 0.4 to 2.5 GHz (dB) | at least 10 | 15.74 | 15.58 | 15.47 | 13.57 | 13.54 | met |
+| NF at 0.9 GHz (dB) | at most 4.5 | 4.44 | 3.88 | 5.18 | 5.38 | 5.02 | out of reach at the hot corners |
+| NF at 2.45 GHz (dB) | at most 5.0 | 5.06 | 4.60 | 6.00 | 6.21 | 6.05 | out of reach at tt and the hot corners |
+| S11, highest 0.4 to 2.5 GHz (dB) | at most -8 | -9.37 | -8.96 | -9.51 | -8.96 | -8.18 | met |
+| Imbalance after trim (dB) | at most 1.0 | 0.12 | 0.03 | 0.01 | 0.01 | 0.11 | met |
+| Imbalance at code 8 (dB) | printed | 1.22 | 1.50 | 0.15 | 0.23 | 0.57 | |
+| Phase error at chosen code (deg) | at most 10 | 6.67 | 8.66 | 3.88 | 4.69 | 5.11 | met |
+| Imbalance, 30 samples, worst (dB) | at most 1.0 | 0.21 | | | 0.06 | | met |
+| Phase error, 30 samples, worst (deg) | at most 10 | 8.21 | | | 5.77 | | met |
 | Supply power (mW) | at most 24 | 22.58 | | | | | met |
-| Model against transistors, gain at 2.45 GHz (dB), model | at most 0.5 | 0.001 | 0.001 | 0.013 | 0.003 | 0.001 | met |
-| Input 1 dB compression at 900 MHz (dBm), model, stretch | at least -15 | -10.46 | -12.80 | -12.70 | -9.45 | -10.45 | met |
-| Transient gain from enable (dB) | at least 10 | 16.01 | 15.89 | 15.78 | 13.76 | 13.78 | met |
-| Lowest real part of port impedances (ohm) | at least 0 | 2.45 | 2.29 | 2.65 | 2.51 | 2.24 | met |
-| Start-up time (us) | at most 5 | 2.86 | 3.26 | 2.21 | 2.21 | 3.21 | met |
-| Smallest Vds - Vdsat at codes 8, 0 and 15 (mV) | at least 100 | 124 | 106 | 107 | 115 | 129 | met |
+| Model against transistors, gain at 2.45 GHz (dB), model | at most 0.5 | 0.000 | 0.002 | 0.012 | 0.002 | 0.001 | met |
+| Input 1 dB compression at 900 MHz (dBm), model, stretch | at least -15 | -10.44 | -12.76 | -12.66 | -9.35 | -10.35 | met |
+| Transient gain from enable (dB) | at least 10 | 15.79 | 15.63 | 15.55 | 13.63 | 13.60 | met |
+| Lowest real part of port impedances (ohm) | at least 0 | 2.38 | 2.23 | 2.57 | 2.44 | 2.17 | met |
+| Start-up time (us) | at most 5 | 2.87 | 3.26 | 2.22 | 2.22 | 3.22 | met |
+| Smallest Vds - Vdsat at codes 8, 0 and 15 (mV) | at least 100 | 124 | 106 | 108 | 115 | 129 | met |
 | CG gate replica pfet Vds - Vdsat (mV) | at least 150 | 475 | 358 | 175 | 247 | 294 | met |
 | CS current over codes 8, 0 and 15 (%) | at most 10 | 0.6 | 0.3 | 1.7 | 0.3 | 2.7 | met |
-| Largest trim step (dB) | at most 0.75 | 0.63 | | | 0.56 | | met |
-| Chosen code | 1 to 14 | 3 | 2 | 10 | 9 | 4 | met |
-| Chosen code, 30 samples | 1 to 14 | 2 to 4 | | | 7 to 13 | | met |
+| Largest trim step (dB) | at most 0.75 | 0.64 | | | 0.56 | | met |
+| Chosen code | 1 to 14 | 3 | 2 | 9 | 10 | 5 | met |
+| Chosen code, 30 samples | 1 to 14 | 2 to 4 | | | 7 to 14 | | met |
 
-The noise rows miss their limits at the three hot corners. The lock records them as out of reach with three attempt records (doc/attempts/), and signoff/pending lists both with these figures, so `signoff run` ends in SIGNOFF OPEN for this configuration. The blocking term is the CS device, whose drain noise at its 22 uA/um is 1.96 times 4kT gm at 0.9 GHz (`make cs-noise`). Over the six crossings of the specification's ranges (`make crossings`) the trim chooses codes 2 to 7, and every row but the noise rows is met. The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught and a core gain of 14.4 to 17.6 dB at 2.45 GHz on ideal bias lines (benches/core.sp). `make check` prints the pending list, which also holds one unbuilt part: the CG and the CS are drawn as two rows, not yet as the interdigitated ratioed units that the specification asks for. The datasheet, doc/datasheet.rst, gives the operating point per corner, the noise breakdown by device, the trim codes at every corner and crossing, the model and its fit, plots, and the changes from the reference design. The drawn core is shown below (doc/gumbal_core_layout.png, 159.5 x 139.3 um).
+The noise rows miss their limits at the three hot corners, and the row at 2.45 GHz also at tt (5.06 dB). The lock records them as out of reach with three attempt records (doc/attempts/), and signoff/pending lists both with these figures, so `signoff run` ends in SIGNOFF OPEN for this configuration. The blocking term is the CS device, whose drain noise at its 22 uA/um is 1.96 times 4kT gm at 0.9 GHz (`make cs-noise`). Over the six crossings of the specification's ranges (`make crossings`) the trim chooses codes 2 to 6, and every row but the noise rows is met. The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught and a core gain of 14.3 to 17.4 dB at 2.45 GHz on ideal bias lines (benches/core.sp). `make check` prints the pending list. The CG and the CS share one row of 40 um units, S G S G SS G SS G S G S, with both centroids at the row centre and ten diffusion breaks (datasheet, section 13). The datasheet, doc/datasheet.rst, gives the operating point per corner, the noise breakdown by device, the trim codes at every corner and crossing, the model and its fit, plots, and the changes from the reference design. The drawn core is shown below (doc/gumbal_core_layout.png, 157.1 x 141.3 um).
 
 ![gumbal_core layout](doc/gumbal_core_layout.png)
 
