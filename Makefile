@@ -16,10 +16,16 @@ all: typical
 # Typical corner
 # ---------------------------------------------------------------------------
 # The benches simulate the extracted core, so it is drawn and extracted
-# first.
+# first. signoff sim exits 1 on a missed row, so every bench runs and
+# results.tcl judges the exit codes and the missed rows against the pending
+# list.
 typical: extract
+	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 \
+	        > build/typical/$$bench.out 2>&1; \
+	    echo $$? > build/typical/$$bench.status; \
+	    cat build/typical/$$bench.out; \
 	done
 	@echo
 	@tclsh scripts/results.tcl $(BENCHES)

@@ -89,6 +89,8 @@ make          # typical-corner benches and a results table
 make check    # tests, the drawn core, then signoff run on every configuration in signoff/, then the pending list
 ```
 
+`make` fails when a bench cannot run or misses a row that is not on signoff/pending. The results table marks the pending misses (today NF at 2.45 GHz, 5.06 dB) and the stretch rows.
+
 The other targets are the following.
 
 | Target | What it does |
