@@ -479,3 +479,8 @@ Narrower join lines (0.3 um, 0.94 um apart) took 4 fF off CGMID, and narrower ga
 ------------------------------------
 
 The first ``make noise-breakdown`` on the interdigitated core put the CG device under "core, other", because Magic now names the RFIN end of its channel as the drain and scripts/noise_breakdown.tcl matched the CG and its cascode by terminal order. The script now matches both orders, and the CG device gives 0.026 of F - 1 at 0.9 GHz and 0.148 at 2.45 GHz at tt (datasheet, section 8).
+
+9.4 Typical job and the tt noise miss
+-------------------------------------
+
+With NF at 2.45 GHz at 5.06 dB at tt, ``make`` stopped at the noise bench, because ``signoff sim`` exits 1 on any missed row and the typical job treated that as a failure. The job now runs every bench, and scripts/results.tcl fails on any other exit, on a failed bench without a missed row and on a missed row that is not on signoff/pending, and marks pending and stretch misses in the table.
