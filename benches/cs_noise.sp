@@ -25,7 +25,7 @@ Rsrc   PORT   SOURCE 50
 * Hsense turns the drain current into SENSE at 1 V/A without noise or
 * loading, and Btemp reads the simulation temperature for 4kT.
 XMcs   DRAIN     GATE   SOURCE_CS 0 sky130_fd_pr__nfet_01v8 w=320 l=0.15
-+      nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
++      nf=64 ad=46.4 as=55.1 pd=338.56 ps=402.04
 Vgate  GATE      0      dc 0.85 ac 1
 Vsrc   SOURCE_CS 0      0
 Vdrain SUPPLY    0      0.3

@@ -27,13 +27,13 @@ Ecg_d   cg_d   0 xdut.xcore.cgmid   0 1
 Ecg_g   cg_g   0 xdut.cgbias        0 1
 Ecg_s   cg_s   0 rfin               0 1
 XPcg    cg_d cg_g cg_s 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
-+       ad=29 as=30.45 pd=211.6 ps=222.2
++       ad=29 as=36.25 pd=211.6 ps=264.5
 
 Ecgc_d  cgc_d  0 xdut.cgout         0 1
 Ecgc_g  cgc_g  0 xdut.cgcas         0 1
 Ecgc_s  cgc_s  0 xdut.xcore.cgmid   0 1
-XPcgc   cgc_d cgc_g cgc_s 0 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+       ad=17.4 as=18.85 pd=127 ps=137.5
+XPcgc   cgc_d cgc_g cgc_s 0 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=30
++       ad=17.4 as=23.2 pd=128.7 ps=171.6
 
 Esink_d sink_d 0 rfin               0 1
 Esink_g sink_g 0 xdut.sinkbias      0 1
@@ -45,13 +45,13 @@ Ecs_d   cs_d   0 xdut.xcore.cassrc  0 1
 Ecs_g   cs_g   0 xdut.xcore.csgate  0 1
 Ecs_s   cs_s   0 xdut.xcore.cssrc   0 1
 XPcs    cs_d cs_g cs_s 0 sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
-+       ad=46.4 as=47.85 pd=338.56 ps=349.14
++       ad=46.4 as=55.1 pd=338.56 ps=402.04
 
 Ecas_d  cas_d  0 xdut.csout         0 1
 Ecas_g  cas_g  0 xdut.casbias       0 1
 Ecas_s  cas_s  0 xdut.xcore.cassrc  0 1
 XPcas   cas_d cas_g cas_s 0 sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
-+       ad=46.4 as=47.85 pd=338.56 ps=349.14
++       ad=46.4 as=55.1 pd=338.56 ps=402.04
 
 .control
 set num_threads=1

@@ -484,3 +484,8 @@ The first ``make noise-breakdown`` on the interdigitated core put the CG device 
 -------------------------------------
 
 With NF at 2.45 GHz at 5.06 dB at tt, ``make`` stopped at the noise bench, because ``signoff sim`` exits 1 on any missed row and the typical job treated that as a failure. The job now runs every bench, and scripts/results.tcl fails on any other exit, on a failed bench without a missed row and on a missed row that is not on signoff/pending, and marks pending and stretch misses in the table.
+
+9.5 Probe copies after the redraw
+---------------------------------
+
+tests/test_headroom.py failed on the first CI run of the redraw, because the headroom bench's probe copies of the CG and CS devices kept the two-row junction areas and the CG cascode probe kept its 5 um fingers, so its margin was read on another device. The probes and the lone CS copy of benches/cs_noise.sp now carry the sizes of lna/gumbal_core.spice. ``make cs-noise`` gives the same factors as before (1.96 and 1.80 at 27 C).
