@@ -106,7 +106,7 @@ The other targets are the following.
 | `make plots` | redraws the doc/plot_*.png plots from the last whole sign-off run |
 | `make model-sweeps` | the model at every lock corner of the last sign-off run, with a 0.05 dB power sweep and the imbalance at every code |
 
-`.ci/run` installs what CI needs and calls `make`, then `make check`. Only pytest and matplotlib (for the tests of `make plots`) are taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model. On this machine `.ci/run` took 7 min 28 s of wall time on 8 cores, in a clean clone with an empty HOME.
+`.ci/run` installs what CI needs and calls `make`, then `make check`. Only pytest and matplotlib (for the tests of `make plots`) are taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model. On this machine `.ci/run` took 7 min 58 s of wall time on 8 cores, in a clean clone with an empty HOME.
 
 ## 5. Tree
 
