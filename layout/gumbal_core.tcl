@@ -150,6 +150,30 @@ proc place {cell x y {orient 0}} {
 # ---------------------------------------------------------------------------
 # Transistor row
 # ---------------------------------------------------------------------------
+# Finger pitch of the kit's generator at gate length l
+proc finger_pitch {l} {
+    set he [expr {max(0.0925, $l / 2.0)}]
+    set he [expr {ceil($he * 200.0 - 1e-6) / 200.0}]
+    return [expr {2.0 * ($he + 0.145)}]
+}
+
+# Distance from an end strip to the dummy beyond the diffusion break, and
+# half the width of the dummy's metal1 cover
+proc dummy_offset {l} {
+    return [expr {0.76 + $l / 2.0}]
+}
+
+proc dummy_half {l} {
+    return [expr {$l / 2.0 + 0.26}]
+}
+
+# Dummy finger on VSS at x, covered in metal1 from y0 to y1
+proc dummy_finger {x yc w l y0 y1} {
+    place [device_cell sky130_fd_pr__nfet_01v8 w $w l $l nf 1 guard 0] $x $yc
+    set half [dummy_half $l]
+    rect m1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
 # Fingers of one device, centred on (xc, yc). Strips alternate between net
 # a (outer, the source for an even nf) and net b; bar a is the lower metal2
 # bar and bar b the upper one. Gates below 0.26 um are contacted on one
@@ -168,9 +192,7 @@ proc mos_row {xc yc w_total l nf {dummies 1} {straps inner}} {
     set cell [device_cell sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0]
     place $cell $xc $yc
 
-    set he [expr {max(0.0925, $l / 2.0)}]
-    set he [expr {ceil($he * 200.0 - 1e-6) / 200.0}]
-    set pitch [expr {2.0 * ($he + 0.145)}]
+    set pitch [finger_pitch $l]
     set alternate [expr {$l < 0.26}]
 
     set strips {}
@@ -183,7 +205,7 @@ proc mos_row {xc yc w_total l nf {dummies 1} {straps inner}} {
     }
 
     set hw [expr {$w / 2.0}]
-    set offset [expr {0.76 + $l / 2.0}]
+    set offset [dummy_offset $l]
     set reach [expr {$dummies ? ($offset + $l / 2.0 + 0.46) : 0.4}]
     dict set row xc $xc
     dict set row yc $yc
@@ -248,12 +270,11 @@ proc mos_row {xc yc w_total l nf {dummies 1} {straps inner}} {
     }
 
     # dummies, covered in metal1 from rail to rail
+    dict set row dummy_xs {}
     if {$dummies} {
-        set dummy [device_cell sky130_fd_pr__nfet_01v8 w $w l $l nf 1 guard 0]
-        set half [expr {$l / 2.0 + 0.26}]
-        foreach x [list [expr {[lindex $strips 0] - $offset}] [expr {[lindex $strips end] + $offset}]] {
-            place $dummy $x $yc
-            rect m1 [expr {$x - $half}] [dict get $row rail_bottom] [expr {$x + $half}] [dict get $row rail_top]
+        dict set row dummy_xs [list [expr {[lindex $strips 0] - $offset}] [expr {[lindex $strips end] + $offset}]]
+        foreach x [dict get $row dummy_xs] {
+            dummy_finger $x $yc $w $l [dict get $row rail_bottom] [dict get $row rail_top]
         }
     }
     return $row
@@ -392,9 +413,7 @@ proc without {xs avoid {clear 1.2}} {
 }
 
 proc row_width {w_total l nf {dummies 1}} {
-    set he [expr {max(0.0925, $l / 2.0)}]
-    set he [expr {ceil($he * 200.0 - 1e-6) / 200.0}]
-    return [expr {$nf * 2.0 * ($he + 0.145) + ($dummies ? 2.0 * (1.22 + $l) : 0.8)}]
+    return [expr {$nf * [finger_pitch $l] + ($dummies ? 2.0 * (1.22 + $l) : 0.8)}]
 }
 
 # ---------------------------------------------------------------------------
@@ -419,11 +438,9 @@ proc unit_row {x0 yc pattern widths fingers l gap {below {}}} {
         }
     }
 
-    set he [expr {max(0.0925, $l / 2.0)}]
-    set he [expr {ceil($he * 200.0 - 1e-6) / 200.0}]
-    set pitch  [expr {2.0 * ($he + 0.145)}]
-    set offset [expr {0.76 + $l / 2.0}]
-    set half   [expr {$l / 2.0 + 0.26}]
+    set pitch  [finger_pitch $l]
+    set offset [dummy_offset $l]
+    set half   [dummy_half $l]
     set w_max 0.0
     dict for {device w} $widths {
         set w_max [expr {max($w_max, $w)}]
@@ -467,8 +484,7 @@ proc unit_row {x0 yc pattern widths fingers l gap {below {}}} {
     set rail_bottom [expr {$yc - $hw - 1.0}]
     foreach {x device} [list [expr {$first - $offset}] [lindex $runs 0 0] \
                             [expr {$last + $offset}] [lindex $runs end 0]] {
-        place [device_cell sky130_fd_pr__nfet_01v8 w [dict get $widths $device] l $l nf 1 guard 0] $x $yc
-        rect m1 [expr {$x - $half}] $rail_bottom [expr {$x + $half}] $rail_top
+        dummy_finger $x $yc [dict get $widths $device] $l $rail_bottom $rail_top
     }
 
     return [dict create runs $placed units $units breaks [expr {[llength $runs] - 1}] \
@@ -809,10 +825,8 @@ tap_row [expr {[dict get $sink x0] - 1.0}] [expr {[dict get $sink x1] + 0.6}] [d
 
 # The sink's tap rows reach VSS through its dummies, up and down to the
 # rows of the band.
-set sink_offset [expr {0.76 + $size(sink_l) / 2.0}]
-set half [expr {$size(sink_l) / 2.0 + 0.26}]
-foreach x [list [expr {[lindex [dict get $sink strips] 0] - $sink_offset}] \
-               [expr {[lindex [dict get $sink strips] end] + $sink_offset}]] {
+set half [dummy_half $size(sink_l)]
+foreach x [dict get $sink dummy_xs] {
     rect m1 [expr {$x - $half}] [dict get $casdec rail_bottom] [expr {$x + $half}] [dict get $casdec rail_top]
 }
 
