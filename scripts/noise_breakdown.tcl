@@ -27,13 +27,11 @@ proc read_text {path} {
 # Core device groups from the extracted netlist
 # ---------------------------------------------------------------------------
 # Rules are tried in order on the terminal nets, lower case. The extraction
-# may name either end of a channel as the drain, so the CG and its cascode
-# are matched both ways round.
+# may name either end of a channel as the drain, so a transistor rule also
+# matches with drain and source swapped.
 set core_rules {
     {fet {* cgbias rfin *}       "CG device"}
-    {fet {rfin cgbias * *}       "CG device"}
     {fet {cgout cgcas * *}       "CG cascode"}
-    {fet {* cgcas cgout *}       "CG cascode"}
     {fet {* sinkbias * *}        "CG sink"}
     {fet {* csgate * *}          "CS device"}
     {fet {* casbias * *}         "CS cascode"}
@@ -80,13 +78,20 @@ proc core_groups {cells} {
         } else {
             continue
         }
+        set orders [list $nets]
+        if {$kind eq "fet"} {
+            lappend orders [lreplace $nets 0 2 [lindex $nets 2] [lindex $nets 1] [lindex $nets 0]]
+        }
         set group "core, other"
         foreach rule $core_rules {
             lassign $rule rule_kind pattern label
             if {$rule_kind ne $kind} continue
-            set matched 1
-            foreach net $nets glob $pattern {
-                if {![string match $glob $net]} { set matched 0; break }
+            foreach order $orders {
+                set matched 1
+                foreach net $order glob $pattern {
+                    if {![string match $glob $net]} { set matched 0; break }
+                }
+                if {$matched} break
             }
             if {$matched} { set group $label; break }
         }

@@ -75,23 +75,11 @@ foreach bench $benches {
 set rows {}
 foreach bench $benches {
     set path build/signoff/gumbal.sim.$bench/spec/values.csv
-    if {![file exists $path]} {
-        puts stderr "results: $bench left no $path"
-        exit 1
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        puts stderr "results: unexpected header in $path"
-        exit 1
-    }
+    set lines [split [string trim [read_file $path]] "\n"]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "unexpected header in $path" }
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            puts stderr "results: cannot read '$line' in $path"
-            exit 1
-        }
+        if {[llength $fields] != 5} { fail "cannot read '$line' in $path" }
         lappend rows [list $bench {*}$fields]
     }
 }

@@ -71,14 +71,20 @@ def run(folder):
                           text=True, timeout=60)
 
 
-def test_known_shares(tmp_path):
-    result = run(write_run(tmp_path / "run"))
-    assert result.returncode == 0, result.stderr
+# F - 1 at both frequencies of every group in the printed table
+def group_rows(stdout):
     rows = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         match = ROW.match(line)
         if match:
             rows[match[1].strip()] = (float(match[2]), float(match[4]))
+    return rows
+
+
+def test_known_shares(tmp_path):
+    result = run(write_run(tmp_path / "run"))
+    assert result.returncode == 0, result.stderr
+    rows = group_rows(result.stdout)
     for group, (low, high) in EXPECTED.items():
         assert rows[group] == pytest.approx((low, high), abs=1e-4), group
     assert "F - 1                    1.4600              1.6100" in result.stdout
@@ -95,11 +101,7 @@ def test_cg_device_either_way_round(tmp_path):
     cells.write_text(swapped)
     result = run(folder)
     assert result.returncode == 0, result.stderr
-    rows = {}
-    for line in result.stdout.splitlines():
-        match = ROW.match(line)
-        if match:
-            rows[match[1].strip()] = (float(match[2]), float(match[4]))
+    rows = group_rows(result.stdout)
     assert rows["CG device"] == pytest.approx((0.05, 0.2), abs=1e-4)
     assert "core, other" not in rows or rows["core, other"] == pytest.approx((0.0, 0.0), abs=1e-4)
 
