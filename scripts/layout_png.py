@@ -1,7 +1,9 @@
-# Generates doc/gumbal_core_layout.png from build/layout/gumbal_core.gds.
+# Generates doc/gumbal_core_layout.png from build/layout/gumbal_core.gds, and
+# doc/gumbal_cal_layout.png from the routed calibration logic.
 # ---------------------------------------------------------------------------
-# layout_png.py    Picture of the drawn core for the documents
+# layout_png.py    Pictures of drawn blocks for the documents
 # ---------------------------------------------------------------------------
+import argparse
 import os
 import sys
 
@@ -29,11 +31,21 @@ LAYERS = [
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", default=GDS)
+    parser.add_argument("--png", default=PNG)
+    parser.add_argument("--width", type=int, default=WIDTH)
+    parser.add_argument("--height", type=int, default=HEIGHT)
+    args = parser.parse_args()
+    if not os.path.isfile(args.gds):
+        print(f"no {args.gds}", file=sys.stderr)
+        return 1
+
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(GDS, False)
+    view.load_layout(args.gds, False)
     view.max_hier()
     view.clear_layers()
 
@@ -47,8 +59,8 @@ def main():
         view.insert_layer(view.end_layers(), node)
 
     view.zoom_fit()
-    view.save_image(PNG, WIDTH, HEIGHT)
-    print(f"wrote {PNG}, {os.path.getsize(PNG)} bytes")
+    view.save_image(args.png, args.width, args.height)
+    print(f"wrote {args.png}, {os.path.getsize(args.png)} bytes")
 
 
 if __name__ == "__main__":
