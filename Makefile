@@ -3,12 +3,14 @@
 # ---------------------------------------------------------------------------
 
 CONFIG   := signoff/gumbal.toml
-BENCHES  := ac noise power tran stab startup headroom trim model
+BENCHES  := ac noise power tran stab startup headroom trim model \
+            det_slope det_load cmp_offset caltb
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: all typical trim test check clean layout extract layout-png \
-        crossings trim-codes noise-breakdown cs-noise plots model-sweeps
+        crossings trim-codes noise-breakdown cs-noise plots model-sweeps \
+        cal-logic cal-flow cal-tables cal-png
 
 all: typical
 
@@ -61,7 +63,7 @@ check: test extract
 # ---------------------------------------------------------------------------
 CROSSINGS         := ss_hot_rchigh ff_cold_rclow ff_cold_rchigh ss_cold_rclow \
                      tt_hot_low tt_cold_high
-CROSSING_BENCHES  := ac noise trim startup headroom model
+CROSSING_BENCHES  := ac noise trim startup headroom model det_slope cmp_offset
 
 # A missed row stops nothing, so that every crossing is recorded. The target
 # still fails at the end when any run did.
@@ -104,6 +106,28 @@ plots:
 # Model at every corner of the last whole sign-off run, with a fine power sweep
 model-sweeps:
 	tclsh model/sweeps.tcl
+
+# ---------------------------------------------------------------------------
+# Calibration logic
+# ---------------------------------------------------------------------------
+# Self-checking testbench and reset test in Icarus
+cal-logic:
+	tclsh model/cal_bench.tcl
+
+# Stock OpenROAD flow on gumbal_cal, with the slack at both corners
+cal-flow:
+	tclsh flow/run.tcl
+
+# Testbench tables from the model parameters of the last whole sign-off run
+cal-tables:
+	tclsh model/cal_tables.tcl
+
+# Picture of the routed block from the last `make cal-flow`
+CAL_GDS := build/flow/results/sky130hd/gumbal_cal/base/6_final.gds
+
+cal-png:
+	$${PYTHON_EXE:-python3} scripts/layout_png.py --gds $(CAL_GDS) \
+	    --png doc/gumbal_cal_layout.png --width 480 --height 480
 
 # ---------------------------------------------------------------------------
 # Layout of the core

@@ -5,7 +5,7 @@ Gumbal Design Notes
 1. Scope
 ========
 
-Each note below is a design failure met while the LNA was built, with its cause and the fix. Sections 2 and 3 cover the first cut, sections 4 and 5 revision 2 of the input stage, section 6 revision 3 of the trim range, section 7 the crossings and section 8 the behavioural model. Figures are from the schematic at the corner named, from single bench runs, unless a sign-off run or the extracted core is named. Sections 5 to 7 name the run of each table.
+Each note below is a design failure met while the LNA was built, with its cause and the fix. Sections 2 and 3 cover the first cut, sections 4 and 5 revision 2 of the input stage, section 6 revision 3 of the trim range, section 7 the crossings, section 8 the behavioural model, section 9 the interdigitated core and section 10 the calibration front end. Figures are from the schematic at the corner named, from single bench runs, unless a sign-off run or the extracted core is named. Sections 5 to 7 name the run of each table.
 
 2. First cut failures and fixes
 ===============================
@@ -489,3 +489,43 @@ With NF at 2.45 GHz at 5.06 dB at tt, ``make`` stopped at the noise bench, becau
 ---------------------------------
 
 tests/test_headroom.py failed on the first CI run of the redraw, because the headroom bench's probe copies of the CG and CS devices kept the two-row junction areas and the CG cascode probe kept its 5 um fingers, so its margin was read on another device. The probes and the lone CS copy of benches/cs_noise.sp now carry the sizes of lna/gumbal_core.spice. ``make cs-noise`` gives the same factors as before (1.96 and 1.80 at 27 C).
+
+10. Calibration front end
+=========================
+
+The detector, gain stage, samples and comparator of the balance calibration (lna/gumbal_det.spice, lna/gumbal_cmp.spice) and the logic that drives them (rtl/gumbal_cal.sv) were built as the plan's section 11 describes, with the LNA's extracted core around them. The notes below were met on the way. The figures are from the front-end benches (benches/det_slope.sp, det_load.sp, det_settle.sp and cmp_offset.sp) on the schematic of the front end, at the corner named.
+
+10.1 Selector rectification
+---------------------------
+
+The first cut biased both the coupling nodes and the detector gate through 41 kohm each to VB, with a 1 um selector between them. At ss_cold the selector, whose gate overdrive is lowest there, rectified the tone across its own resistance. The rectified current flowed round through the two bias resistors and held the detector gate 1.3 mV below VB, which took back most of the 4 percent rise of the detector current, and the detector's change at -25 dBm fell from about 25 to 2 mV. The detector gate now takes its bias through the selected switch alone, so no DC current can flow through the switch, and it holds its level in the clock between the two selections. A 3 um switch and a clamp to ground while disabled complete it.
+
+10.2 Load on the outputs
+------------------------
+
+A 45 fF coupling capacitor, a 6 um selector and the bias resistor on the detector gate put 23.8 fF on the selected output at tt, over the 20 fF budget. A 32 fF capacitor and a 3 um selector with no gate resistor bring the load to 18.4 fF at tt and 19.3 fF at ff_hot_rchigh, and the smaller gate capacitance passes a larger share of each output, so the slope at ff_hot_rclow rose from 22 to 31 mV/dB on the bench of that time.
+
+10.3 Replica mismatch
+---------------------
+
+The first gain stage compared the detector with a replica detector that saw no tone. The detector runs in weak inversion with about 0.7 V across its load, so a threshold difference of a few millivolts between the two moves the current by about ten percent and the output by about 70 mV, more than the tone does. In four mismatch samples at tt the samples ranged from 0.62 to 1.42 V and the slope from 13.5 to 92 mV/dB. The replica is gone. The logic's start-up wait is now a zero phase (ZERO high), in which the detector gate sits at VB with both selectors open and the filtered detector output is held on 0.2 pF as the gain stage's reference. Every offset of the detector, its load and its bias is then inside the reference, and the same four samples gave 39 to 56 mV/dB. The first pair moved to L = 1, whose own offset of about 1 mV a sigma is the largest left ahead of the samples, and it is common to both.
+
+10.4 Comparator input coupling
+------------------------------
+
+An input pair large enough for the offset budget carries about 240 fF a gate, and through the shared tail a move of one input reaches the other. On 0.2 pF samples a held input followed the other by 35 percent. With the first sequence, OUTP sampled and then OUTN, a held VSP was pulled by how far VSN moved from the previous trial's OUTN, which no offset bench shows, and one transient read +16 mV for a true -20 mV. The sequence now tracks OUTP on both samples, then moves VSN alone to OUTN, so the pull is a fixed share of the difference, with its sign, and carries no history. The samples grew to 1 pF, which brings the share to about a tenth, and the second gain pair to 20 uA a side with 37 kohm loads, so that it still drives them quickly. With the comparator attached the slope at ff_hot_rclow was 17 mV/dB on 0.2 pF and 22 mV/dB on 1 pF, and a first pair with a gain near 7 in place of 6 brought it to 27 mV/dB (25.5 mV/dB with the bias of 10.7). The logic's model carries the coupling as a parameter, and its testbench expects the held code from the share that it leaves.
+
+10.5 Bias tail after a code step
+--------------------------------
+
+The CS gate takes its bias through 20 kohm from the CS replica, which the code switches, into the 5 pF DC block, so a code step moves the CS current with a time constant near 120 ns, after the 35 ns of the trim gate filters. At ss_hot_rclow a sample on OUTN came within 0.1 dB of its final value 693 ns after a step from code 8 to 0, and at ss_cold 660 ns after it. A selector change settles in 237 ns at ss_cold with the comparator and 1 pF on the samples. The logic waits 44 clocks after a code change and 14 after the selector moves, 880 and 280 ns at 50 MHz, and the det_settle rows hold the bench to those waits at ss_cold and ss_hot_rclow.
+
+10.6 Gain against range
+-----------------------
+
+The detector's change at -25 dBm runs from about 14 mV at ff_hot_rclow to about 50 mV at ss_cold, because the tone is smaller and the thermal voltage larger at the hot corners, so a gain that gives 20 mV/dB at ff_hot_rclow would drive the cold corners out of range. The gain stage is therefore two degenerated pairs whose second saturates softly. At the cold corners the samples sit up to about 0.4 V above their rest level, where the second pair compresses, and the slope there stays above 30 mV/dB. Of the gain splits run at five corners, the one kept gave the highest slope at the worst corner. A second pair with a larger drop left its output device in triode and lost half the slope.
+
+10.7 Supply in the bias
+-----------------------
+
+The first bias took its 20 uA references through resistors from VDD, so every current of the chain rose by about a third from 1.62 to 1.98 V, the detector's load drop with it and each pair's gain with its current. At the crossings at 1.98 V and -20 C the samples went into the second pair's compression, and the slope at ff, 1.98 V, -20 C, low R and C fell to 17.7 mV/dB, under the 20 mV/dB budget. The references now mirror the LNA's IBIAS diode, 1:1, through a pfet mirror, with a switch on DET_EN in the nfet leg so that nothing flows while disabled. The same crossing then gave 55.7 mV/dB, and the lowest slope over the lock corners and crossings was 25.5 mV/dB at ff_hot_rclow, where the fixed current meets the low poly.

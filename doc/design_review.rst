@@ -123,15 +123,34 @@ The plan was reviewed before design work by working concrete cases through it. T
      - medium
      - nf_0g9 and nf_2g45 carry out_of_reach in the lock, with three attempt records (doc/attempts/), and the datasheet accounts for the CS term.
      - The noise rows at every corner (out of reach, pending), ``make noise-breakdown`` (CS device 0.79 of F - 1 at tt) and the one-device bench ``make cs-noise`` (benches/cs_noise.sp): 1.96 times 4kT gm at 0.9 GHz and 1.80 at 2.45 GHz at 7 mA, 1.48 at a tenth of that density (doc/datasheet.rst, section 8).
+   * - R21
+     - Two detectors differ by 2 to 3.5 mV a sigma, and an allowed offset of 20 mV at 3 mV/dB is 6.7 dB against a 3.2 dB trim span, so the straight and swapped searches end at codes 0 and 15.
+     - high
+     - One detector serves both outputs in turn and its amplified output is sampled on two capacitors, so every offset ahead of the samples is common to both. The detector is zeroed at the start of each calibration and compared with its own held output (doc/design_notes.rst, 10.3). The comparator's offset and noise stay under 4 mV at 3 sigma, and a search that ends on code 0 or 15 sets FAIL.
+     - The det_slope row at every lock corner (20 mV/dB or more), the cmp_offset_low and cmp_offset_high rows over 30 mismatch samples at tt and ff_hot_rclow (mean and three sigma within 4 mV), and the logic testbench (caltb: offsets of -4, 0 and +4 mV on every case, and no tone, which must end with FAIL).
+   * - R22
+     - Keeping a bit while OUTP is larger ends on the largest code at which it is, which leaves up to a whole step, and a test of "within one code" passes it.
+     - high
+     - A half-weight segment, on while a code is held and off during trials. The logic drives it (HALF) and the model moves each held code by half a step. The segment itself is added to the core with the loop on transistors, and signoff/pending lists it until then.
+     - The logic testbench (caltb): balance points at every code and at 0.05 and 0.95 of a step above it, in tables whose steps grow and shrink along the code, each judged against the nearest code and a residual of half a step. The transistor run of the closed loop comes with the segment.
    * - R23
      - A binary trim widened to 3.2 dB gives steps of 0.70, 0.53 and 0.42 dB at the low codes, cannot keep code 8 at typical, and a CS replica at the centre code lets the CS current move by about 15 percent over the codes, against the CS headroom at ss_hot_rclow.
      - high
      - Steps of at most 0.75 dB, four fixed units, doubled switches, a CS replica that copies the trim so that the current holds, n lowered to 2.0 with half-width load units, a 320 um CS cascode and a 1:10 sink replica (doc/design_notes.rst, 6.1 to 6.5). Code 8 lies at the middle of the chosen codes (2 to 13), and, because the steps shrink with the code, 0.6 dB above the middle of the corner spread in dB.
      - The rows trim_step (0.63 dB at tt, 0.56 dB at ff_hot_rclow), cs_current_codes (2.7 percent at worst over codes 8, 0 and 15), and headroom and headroom_cg_pfet, which the headroom bench now takes at codes 8, 0 and 15 at every corner (106 mV at worst).
 
-R21, R22, R24 and R25 concern the on-chip balance calibration (the plan, section 11), which is not built yet, and have no covering run yet.
+   * - R24
+     - The locked imbalance rows share one figure, so a calibration bench printing it would run at five corners and 60 mismatch samples, about 51 minutes on 8 cores.
+     - medium
+     - The search outside the chip keeps trim.imbalance_db. The calibration gets its own figures: the front end and the logic here are proved apart, on short benches, and the closed loop on transistors comes with its own rows at the lock corners, timed by hand first.
+     - The CI wall time of the clean-clone run. The timed transistor run of the closed loop is not built yet and stands in signoff/pending.
+   * - R25
+     - A code change moves the CS current, and its tail through the OUTN follower coupling follows the code, so no averaging removes it.
+     - medium
+     - The logic waits 44 clocks after a code change and 14 after the selector moves, 880 and 280 ns at 50 MHz, which cover the settling of each sample to 0.1 dB at ss_cold and ss_hot_rclow. The slowest node was the CS gate bias, 20 kohm into the 5 pF DC block, not the follower coupling (doc/design_notes.rst, 10.5).
+     - The det_settle_code and det_settle_select rows at ss_cold and ss_hot_rclow (benches/det_settle.sp, steps from code 8 to 0 and 15 on each output, and the selector from OUTP to OUTN).
 
 2. Not covered yet
 ==================
 
-Every finding above R21 has a covering run. Those of R4, R11 and R20 (noise at the hot corners) show the rows still missed, and signoff/pending lists them as out of reach. R21, R22, R24 and R25 wait for the calibration.
+Every finding has a covering run or test except the parts of R22 and R24 that wait for the closed loop on transistors: the half-weight segment in the core and the timed calibration run. Those of R4, R11 and R20 (noise at the hot corners) show the rows still missed, and signoff/pending lists them as out of reach.

@@ -99,12 +99,16 @@ The other targets are the following.
 | `make extract` | extracts the core with `signoff extract` and writes the simulation netlist that signoff/gumbal.toml uses (layout/extracted.tcl merges the fingers and adds the resistor contact heads) |
 | `make layout-png` | redraws doc/gumbal_core_layout.png |
 | `make trim` | the trim search at every lock corner and mismatch sample |
-| `make crossings` | the ac, noise, trim, startup, headroom and model benches at the six crossings of scripts/crossings.toml, outside CI |
+| `make crossings` | the ac, noise, trim, startup, headroom, model, det_slope and cmp_offset benches at the six crossings of scripts/crossings.toml, outside CI |
 | `make trim-codes` | the chosen trim codes of the last sign-off run and of the crossings |
 | `make noise-breakdown` | the share of F - 1 of each device group at tt, with the core extracted |
 | `make cs-noise` | the drain noise of the CS device alone at its bias, over 4kT gm, at 27 and 85 C |
 | `make plots` | redraws the doc/plot_*.png plots from the last whole sign-off run |
 | `make model-sweeps` | the model at every lock corner of the last sign-off run, with a 0.05 dB power sweep and the imbalance at every code |
+| `make cal-logic` | the calibration logic's self-checking testbench and reset test in Icarus |
+| `make cal-flow` | the calibration logic through the stock OpenROAD flow (sky130hd), with DRC violations and the slack at the slow and fast corners |
+| `make cal-tables` | rewrites the testbench's model tables in tests/cases/cal_tables/ from the last whole sign-off run |
+| `make cal-png` | redraws doc/gumbal_cal_layout.png from the last `make cal-flow` |
 
 `.ci/run` installs what CI needs and calls `make`, then `make check`. Only pytest and matplotlib (for the tests of `make plots`) are taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model. On this machine `.ci/run` took 7 min 58 s of wall time on 8 cores, in a clean clone with an empty HOME.
 
@@ -114,12 +118,14 @@ The project is laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| lna/ | one SPICE subcircuit a block, and the top level |
+| lna/ | one SPICE subcircuit a block, and the top level; gumbal_det and gumbal_cmp are the calibration's detector and comparator |
+| rtl/ | the calibration logic, gumbal_cal.sv |
+| flow/ | the script, configuration and constraints that take gumbal_cal through the stock OpenROAD flow |
 | layout/ | the Magic script of the core and the script that writes its simulation netlist |
-| benches/ | ngspice testbenches (ac, noise, power, tran, stab, startup, headroom, core) and their shared fixture |
+| benches/ | ngspice testbenches (ac, noise, power, tran, stab, startup, headroom, core, and det_slope, det_load, det_settle and cmp_offset for the calibration front end) and their shared fixture |
 | trim/ | the trim code search |
-| model/ | the real-number model, its self-checking testbench, the model bench that fits it and the sweep script |
+| model/ | the real-number model, its self-checking testbench, the model bench that fits it and the sweep script, and the calibration's front-end model, testbenches and their runner |
 | signoff/ | sign-off configurations, locked limits copy and the pending list |
 | scripts/ | the results table of `make`, the crossings and datasheet configurations, the trim code table, the noise breakdown, the plots and the layout picture |
 | doc/ | datasheet, design review table, design notes and the plots |
-| tests/ | tests of the trim search, the headroom bench, the netlist script, the model, the model bench, the noise breakdown and the plots, their inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the trim search, the headroom bench, the netlist script, the model, the model bench, the noise breakdown, the plots, the calibration bench and the flow script, their inputs in tests/cases/, planted faults in tests/faults/ |
