@@ -2,11 +2,13 @@
 # Makefile    Gumbal LNA benches, trim search and sign-off
 # ---------------------------------------------------------------------------
 
-CONFIG   := signoff/gumbal.toml
-BENCHES  := ac noise power tran stab startup headroom trim model \
-            det_slope det_load cmp_offset caltb
-PYTHON   ?= python3
-PDK_ROOT ?= /opt/pdk
+CONFIG    := signoff/gumbal.toml
+BENCHES   := ac noise power tran stab startup headroom trim model \
+             det_slope det_load cmp_offset caltb
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 .PHONY: all typical trim test check clean layout extract layout-png \
         crossings trim-codes noise-breakdown cs-noise plots model-sweeps \

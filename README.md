@@ -78,6 +78,21 @@ The following figures come from `signoff run signoff/gumbal.toml` with gumbal_co
 
 The noise rows miss their limits at the three hot corners, and the row at 2.45 GHz also at tt (5.06 dB). The lock records them as out of reach with three attempt records (doc/attempts/), and signoff/pending lists both with these figures, so `signoff run` ends in SIGNOFF OPEN for this configuration. The blocking term is the CS device, whose drain noise at its 22 uA/um is 1.96 times 4kT gm at 0.9 GHz (`make cs-noise`). Over the six crossings of the specification's ranges (`make crossings`) the trim chooses codes 2 to 6, and every row but the noise rows is met. The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught and a core gain of 14.3 to 17.4 dB at 2.45 GHz on ideal bias lines (benches/core.sp). `make check` prints the pending list. The CG and the CS share one row of 40 um units, S G S G SS G SS G S G S, with both centroids at the row centre and ten diffusion breaks (datasheet, section 13). The datasheet, doc/datasheet.rst, gives the operating point per corner, the noise breakdown by device, the trim codes at every corner and crossing, the model and its fit, plots, and the changes from the reference design. The drawn core is shown below (doc/gumbal_core_layout.png, 157.1 x 141.3 um).
 
+The balance calibration of the plan's section 11 is built in part. Its front end (lna/gumbal_det.spice, lna/gumbal_cmp.spice) runs as schematic beside the LNA with the core extracted, and its logic (rtl/gumbal_cal.sv) runs against a real-number model of that front end. The front-end figures below come from the same sign-off run, at the five lock corners, and the logic's from its testbench and the stock OpenROAD flow.
+
+| Figure | Value |
+|---|---|
+| Sample difference per dB of imbalance at -25 dBm | 25.5 (ff_hot_rclow) to 62.8 mV/dB, 26.6 to 55.7 mV/dB at the six crossings |
+| Ripple on a sample | 0.19 mV at most |
+| Load on an output, and the LNA's gain, S11 and balance change with the front end attached | 19.3 fF, 0.027 dB, 0.001 dB and 0.026 dB at most |
+| Comparator flip point with noise, mean and 3 sigma over 30 mismatch samples at tt and ff_hot_rclow | within -1.55 and +1.76 mV |
+| Sample settling to 0.1 dB after a code step and after a selector change (ss_cold, ss_hot_rclow) | 693 and 237 ns, against waits of 880 and 280 ns at 50 MHz |
+| Front-end current, enabled and disabled | 125 to 141 uA, 446 nA at most |
+| Logic testbench (455 cases) and reset test | no failure, no X or Z |
+| Routed logic, sky130_fd_sc_hd | 284 cells, 5921 um2, no DRC violation, setup slack 2.08 and 2.70 ns, hold slack 0.63 and 0.16 ns at the slow and fast corners with a 5 percent derate |
+
+The half-weight trim segment, the pins and the loop closed on transistors are not built yet, and signoff/pending lists them.
+
 ![gumbal_core layout](doc/gumbal_core_layout.png)
 
 ## 4. Set-up
@@ -110,7 +125,7 @@ The other targets are the following.
 | `make cal-tables` | rewrites the testbench's model tables in tests/cases/cal_tables/ from the last whole sign-off run |
 | `make cal-png` | redraws doc/gumbal_cal_layout.png from the last `make cal-flow` |
 
-`.ci/run` installs what CI needs and calls `make`, then `make check`. Only pytest and matplotlib (for the tests of `make plots`) are taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model. On this machine `.ci/run` took 7 min 58 s of wall time on 8 cores, in a clean clone with an empty HOME.
+`.ci/run` installs what CI needs and calls `make`, then `make check`. It expects the stock OpenROAD flow at `$FLOW_HOME` (/opt/orfs/flow when unset). Only pytest and matplotlib (for the tests of `make plots`) are taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model. On this machine `.ci/run` took 24 min 20 s of wall time on 8 cores, in a clean clone with an empty HOME, of which the calibration benches, the flow and the 60 comparator mismatch runs take about 14 min.
 
 ## 5. Tree
 
