@@ -486,15 +486,10 @@ module gumbal_cal_tb;
                               code, half, fail, done, det_en, previous, previous_done));
     endtask
 
-    task automatic run_no_tone(input bit after_success, input real offset);
-        logic [3:0] previous;
-        logic       previous_done;
-        int         length;
-        case_name = $sformatf("no_tone_%+.0fmV", offset);
-        if (after_success)
-            case_name = {case_name, "_after_done"};
-        else
-            case_name = {case_name, "_after_reset"};
+    // Names a case after its start, and starts it from a calibrated code or
+    // from reset
+    task automatic begin_case(input string name, input bit after_success);
+        case_name = {name, after_success ? "_after_done" : "_after_reset"};
         cases++;
         if (after_success) begin
             calibrated_start();
@@ -502,6 +497,13 @@ module gumbal_cal_tb;
             load_case(first_case);
             reset();
         end
+    endtask
+
+    task automatic run_no_tone(input bit after_success, input real offset);
+        logic [3:0] previous;
+        logic       previous_done;
+        int         length;
+        begin_case($sformatf("no_tone_%+.0fmV", offset), after_success);
         tone          = 1'b0;
         offset_mv     = offset;
         previous      = code;
@@ -519,18 +521,7 @@ module gumbal_cal_tb;
         logic [3:0] previous;
         logic       previous_done;
         int         rises;
-        case_name = $sformatf("%s_at_%0d", by_manual ? "manual" : "enable", after);
-        if (after_success)
-            case_name = {case_name, "_after_done"};
-        else
-            case_name = {case_name, "_after_reset"};
-        cases++;
-        if (after_success) begin
-            calibrated_start();
-        end else begin
-            load_case(first_case);
-            reset();
-        end
+        begin_case($sformatf("%s_at_%0d", by_manual ? "manual" : "enable", after), after_success);
         load_case(second_case);
         previous      = code;
         previous_done = done;

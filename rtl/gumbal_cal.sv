@@ -201,11 +201,11 @@ module gumbal_cal #(
                     SELP  <= 1'b0;
                 end
 
+                // SAMPN has tracked OUTP since TRACK_P and stays closed.
                 GAP: begin
                     state <= TRACK_N;
                     count <= SELECT_LAST;
                     SELN  <= 1'b1;
-                    SAMPN <= 1'b1;
                 end
 
                 TRACK_N: begin
