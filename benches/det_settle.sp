@@ -19,8 +19,7 @@ Gumbal det_settle: sample settling after a code step and a selector change
 
 * -25 dBm available from 50 ohm, 0.1 dB more from 1300 ns
 .param tone=35.57m
-.param bits3=0 bits2=0 bits1=0 bits0=0
-.param select_p=1 select_n=0 early_n=0 after_p=1 after_n=0
+.param final_code=0 start_n=0 end_n=0
 
 Vsup   VDD    0      {vdd}
 Ven    ENABLE 0      {vdd}
@@ -39,10 +38,10 @@ Cloadn OUTN   0    200f
 Iref   0      IBIAS 20u
 Rshunt IBIAS  0     1g
 
-Vtrim3 BIT3   0    pwl(0 {vdd} 400n {vdd} 400.1n {vdd*bits3})
-Vtrim2 BIT2   0    pwl(0 0 400n 0 400.1n {vdd*bits2})
-Vtrim1 BIT1   0    pwl(0 0 400n 0 400.1n {vdd*bits1})
-Vtrim0 BIT0   0    pwl(0 0 400n 0 400.1n {vdd*bits0})
+Vtrim3 BIT3   0    pwl(0 {vdd} 400n {vdd} 400.1n {vdd*floor(final_code/8)})
+Vtrim2 BIT2   0    pwl(0 0 400n 0 400.1n {vdd*(floor(final_code/4) - 2*floor(final_code/8))})
+Vtrim1 BIT1   0    pwl(0 0 400n 0 400.1n {vdd*(floor(final_code/2) - 2*floor(final_code/4))})
+Vtrim0 BIT0   0    pwl(0 0 400n 0 400.1n {vdd*(final_code - 2*floor(final_code/2))})
 Xbt3   BIT3 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
 Xbt2   BIT2 0 0 VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
 Xbt1   BIT1 0 0 VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
@@ -51,14 +50,18 @@ Xbt0   BIT0 0 0 VDD VDD TRIM0 sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * Calibration controls through standard-cell buffers
 * ---------------------------------------------------------------------------
-* SAMPN tracks under OUTP with SAMPP in the selector run, as in the
-* calibration, so that VSN starts from the OUTP level.
+* The detector sees OUTN from the start when start_n is 1 and from 400 ns
+* when end_n is 1. SAMPN tracks whenever the run ends on OUTN, under OUTP
+* with SAMPP in the selector run, as in the calibration, so that VSN starts
+* from the OUTP level.
 Vdeten DETEN_D 0 {vdd}
 Vzero  ZERO_D  0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
-Vselp  SELP_D  0 pwl(0 0 60n 0 60.1n {vdd*select_p} 400n {vdd*select_p} 400.1n {vdd*after_p})
-Vsampp SAMPP_D 0 pwl(0 0 60n 0 60.1n {vdd*select_p} 399n {vdd*select_p} 399.1n {vdd*after_p})
-Vseln  SELN_D  0 pwl(0 0 60n 0 60.1n {vdd*select_n} 401n {vdd*select_n} 401.1n {vdd*after_n})
-Vsampn SAMPN_D 0 pwl(0 0 60n 0 60.1n {vdd*early_n} 401n {vdd*early_n} 401.1n {vdd*after_n})
+Vselp  SELP_D  0 pwl(0 0 60n 0 60.1n {vdd*(1 - start_n)} 400n {vdd*(1 - start_n)}
++                    400.1n {vdd*(1 - end_n)})
+Vsampp SAMPP_D 0 pwl(0 0 60n 0 60.1n {vdd*(1 - start_n)} 399n {vdd*(1 - start_n)}
++                    399.1n {vdd*(1 - end_n)})
+Vseln  SELN_D  0 pwl(0 0 60n 0 60.1n {vdd*start_n} 401n {vdd*start_n} 401.1n {vdd*end_n})
+Vsampn SAMPN_D 0 pwl(0 0 60n 0 60.1n {vdd*end_n})
 Vstrb  STRB_D  0 0
 
 Xbden  DETEN_D 0 0 VDD VDD DETEN  sky130_fd_sc_hd__buf_2
@@ -79,51 +82,13 @@ set settle_code = 0
 set settle_select = 0
 
 * runs: 1 code 0 on OUTP, 2 and 3 codes 0 and 15 on OUTN, 4 selector
+set codes = ( 0 0 15 8 )
+set starts = ( 0 1 1 0 )
+set ends = ( 0 1 1 1 )
 foreach run 1 2 3 4
-  if $run = 1
-    alterparam bits3=0
-    alterparam bits2=0
-    alterparam bits1=0
-    alterparam bits0=0
-    alterparam select_p=1
-    alterparam select_n=0
-    alterparam early_n=0
-    alterparam after_p=1
-    alterparam after_n=0
-  end
-  if $run = 2
-    alterparam bits3=0
-    alterparam bits2=0
-    alterparam bits1=0
-    alterparam bits0=0
-    alterparam select_p=0
-    alterparam select_n=1
-    alterparam early_n=1
-    alterparam after_p=0
-    alterparam after_n=1
-  end
-  if $run = 3
-    alterparam bits3=1
-    alterparam bits2=1
-    alterparam bits1=1
-    alterparam bits0=1
-    alterparam select_p=0
-    alterparam select_n=1
-    alterparam early_n=1
-    alterparam after_p=0
-    alterparam after_n=1
-  end
-  if $run = 4
-    alterparam bits3=1
-    alterparam bits2=0
-    alterparam bits1=0
-    alterparam bits0=0
-    alterparam select_p=1
-    alterparam select_n=0
-    alterparam early_n=1
-    alterparam after_p=0
-    alterparam after_n=1
-  end
+  alterparam final_code = $codes[$run]
+  alterparam start_n = $starts[$run]
+  alterparam end_n = $ends[$run]
   reset
   tran 20p 1400n 0 20p
 

@@ -53,21 +53,19 @@ Cdec   DEC    0      2f
 set num_threads=1
 let supply = @Vsup[dc]
 
+* trim bit of the given weight in a code
+define bit(code, weight) floor(code/weight) - 2*floor(code/(2*weight))
+
 * ---------------------------------------------------------------------------
 * Balance code
 * ---------------------------------------------------------------------------
 set best_code = -1
 set best_abs = 1e9
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level = $code
-  let bit3 = floor(level/8)
-  let bit2 = floor(level/4) - 2*floor(level/8)
-  let bit1 = floor(level/2) - 2*floor(level/4)
-  let bit0 = level - 2*floor(level/2)
-  alter Vtrim3 dc = bit3*supply
-  alter Vtrim2 dc = bit2*supply
-  alter Vtrim1 dc = bit1*supply
-  alter Vtrim0 dc = bit0*supply
+  alter Vtrim3 dc = bit($code, 8)*supply
+  alter Vtrim2 dc = bit($code, 4)*supply
+  alter Vtrim1 dc = bit($code, 2)*supply
+  alter Vtrim0 dc = bit($code, 1)*supply
   ac lin 1 2.45e9 2.45e9
   let ratio_db = db(v(OUTP)) - db(v(OUTN))
   let ratio_abs = abs(ratio_db)
@@ -97,14 +95,11 @@ set ripple_max = 0
 
 foreach side 0 1
   let level = $code_low + $side*($code_high - $code_low)
-  let bit3 = floor(level/8)
-  let bit2 = floor(level/4) - 2*floor(level/8)
-  let bit1 = floor(level/2) - 2*floor(level/4)
-  let bit0 = level - 2*floor(level/2)
-  alter Vtrim3 dc = bit3*supply
-  alter Vtrim2 dc = bit2*supply
-  alter Vtrim1 dc = bit1*supply
-  alter Vtrim0 dc = bit0*supply
+  set code_now = "$&level"
+  alter Vtrim3 dc = bit(level, 8)*supply
+  alter Vtrim2 dc = bit(level, 4)*supply
+  alter Vtrim1 dc = bit(level, 2)*supply
+  alter Vtrim0 dc = bit(level, 1)*supply
 
   ac lin 1 2.45e9 2.45e9
   let ratio_db = db(v(OUTP)) - db(v(OUTN))
@@ -124,7 +119,7 @@ foreach side 0 1
   if ripple_n > $ripple_max
     set ripple_max = "$&ripple_n"
   end
-  echo "samples at code $&level: VSP $&sample_p, VSN $&sample_n"
+  echo "samples at code $code_now: VSP $&sample_p, VSN $&sample_n"
 end
 
 * ---------------------------------------------------------------------------
