@@ -5,7 +5,7 @@ Gumbal core: differential gain of the core alone
 .include lna/gumbal_core.spice
 
 Xdut   RFIN CGOUT CSOUT SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS
-+      TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 gumbal_core
++      TRIM3 TRIM2 TRIM1 TRIM0 HALF VDD 0 gumbal_core
 
 Vsup   VDD    0      {vdd}
 
@@ -44,6 +44,9 @@ Rtrim3 BIT3   TRIM3  1k
 Rtrim2 BIT2   TRIM2  1k
 Rtrim1 BIT1   TRIM1  1k
 Rtrim0 BIT0   TRIM0  1k
+
+* half-weight segment on, as while a code is held
+Rhalf  VDD    HALF   1k
 
 .control
 set num_threads=1

@@ -20,15 +20,17 @@ array set size {
     sw1_w         240     sw1_l         0.15    sw1_nf        24
     sw2_w         480     sw2_l         0.15    sw2_nf        48
     sw3_w         960     sw3_l         0.15    sw3_nf        96
+    swh_w         120     swh_l         0.15    swh_nf        12
     rload_w       0.75    rload_l       46.26
     rcg_units     14      rcs_units     28
     rsink_w       4       rsink_l       10.43
     rdeg_w        6       rdeg_l        2.0
-    rdeg_fixed    4
+    rdeg_fixed    3
     seg0_units    1       seg1_units    2       seg2_units    4       seg3_units    8
     rhigh_w       0.35    rcsg_l        19.3    rt_l          19.3
     ceq_w         6.0     ceq_l         6.0     ceq_output    CSOUT
-    cblock_w      49.85   cblock_l      49.85
+    ccas_w        9.3     ccas_l        9.3
+    cblock_w      57.0    cblock_l      57.0
     ct_w          15.66   ct_l          15.66
 }
 
@@ -563,16 +565,22 @@ set xs1     0.0
 # ---------------------------------------------------------------------------
 # Trim gate filters
 # ---------------------------------------------------------------------------
+# One filter a switch, the half-weight switch (h) last, as its segment
+# pair is at the right end of the row
+set switches {0 1 2 3 h}
+array set gate_pin {h HALF 0 TRIM0 1 TRIM1 2 TRIM2 3 TRIM3}
 set ct_bw   [expr {$size(ct_w) + 1.86}]
 set ct_bh   [expr {$size(ct_l) + 0.4}]
 set rt_yc   [expr {$size(rt_l) / 2.0 + 2.7}]
 set band1_top [expr {$size(rt_l) + 5.6}]
-tap_row $xs1 [expr {$xs1 + 4 * ($ct_bw + 4.5)}] -1.5
-for {set k 0} {$k < 4} {incr k} {
-    set x0 [expr {$xs1 + $k * ($ct_bw + 4.5)}]
+tap_row $xs1 [expr {$xs1 + [llength $switches] * ($ct_bw + 4.5)}] -1.5
+set i 0
+foreach k $switches {
+    set x0 [expr {$xs1 + $i * ($ct_bw + 4.5)}]
     set ct($k) [mim $size(ct_w) $size(ct_l) [expr {$x0 + $ct_bw / 2.0}] [expr {$ct_bh / 2.0 + 0.5}]]
     set rt_x($k) [expr {$x0 + $ct_bw + 1.5}]
     set rt($k) [res_unit high $size(rhigh_w) $size(rt_l) $rt_x($k) $rt_yc]
+    set last_filter $k
 
     # bottom plate to the tap row
     set bx [expr {[lindex $ct($k) 0 0] + 1.0}]
@@ -581,22 +589,27 @@ for {set k 0} {$k < 4} {incr k} {
 
     # pin
     lassign [pad_landing [lindex $rt($k) 1] bottom] px py
-    label_port TRIM$k m1 $px $py
+    label_port $gate_pin($k) m1 $px $py
+    incr i
 }
 
 # ---------------------------------------------------------------------------
 # Trim switches and degeneration
 # ---------------------------------------------------------------------------
 set track_y0 [expr {$band1_top + 1.0}]
-set y_sw     [expr {$track_y0 + 4.0 + 1.2 + $sw_fw / 2.0}]
+set y_sw     [expr {$track_y0 + [llength $switches] + 1.2 + $sw_fw / 2.0}]
 set y_seg    [expr {$y_sw + $sw_fw / 2.0 + 1.0 + 1.6}]
 set y_deg    [expr {$y_seg + $size(rdeg_l) / 2.0 + 1.05}]
 set y_cssrc  [expr {$y_deg + $size(rdeg_l) / 2.0 + 1.05}]
 set deg_pitch [expr {$size(rdeg_w) + $plan(rdeg_space)}]
 
-# The fixed branch sits at the right end, next to the VSS pin.
-set groups [list dummy 1 seg0 $size(seg0_units) seg1 $size(seg1_units) seg2 $size(seg2_units) \
-                seg3 $size(seg3_units) fixed $size(rdeg_fixed) dummy 1]
+# The two-unit series pairs close the right end, next to the VSS pin,
+# because the CS source drops reach down over the left end. The a unit of
+# each pair sits on CSSRC and the b unit lies beyond the CSSRC strap, so
+# that its top end can leave for the half-weight switch or for VSS.
+set groups [list dummy 1 seg0 $size(seg0_units) seg1 $size(seg1_units) \
+                seg2 $size(seg2_units) seg3 $size(seg3_units) fixed $size(rdeg_fixed) \
+                fixa 1 halfa 1 halfb 1 fixb 1 dummy 1]
 set i 0
 foreach {group count} $groups {
     for {set n 0} {$n < $count} {incr n} {
@@ -608,6 +621,7 @@ foreach {group count} $groups {
 }
 set deg_x0 $xs1
 set deg_x1 [expr {$xs1 + $i * $deg_pitch}]
+set on_cssrc {seg0 seg1 seg2 seg3 fixed fixa halfa}
 
 # switch row rails
 set rail_sw_top    [expr {$y_sw + $sw_fw / 2.0 + 1.0}]
@@ -616,9 +630,9 @@ set rail_sw_bottom [expr {$y_sw - $sw_fw / 2.0 - 1.0}]
 # top ends on CSSRC
 set hw_deg [expr {$size(rdeg_w) / 2.0}]
 set first [lindex $deg_x(seg0) 0]
-set last  [lindex $deg_x(fixed) end]
+set last  [lindex $deg_x(halfa) end]
 rect m2 [expr {$first - $hw_deg + 0.1}] [expr {$y_cssrc - 0.6}] [expr {$last + $hw_deg - 0.1}] [expr {$y_cssrc + 0.6}]
-foreach group {fixed seg0 seg1 seg2 seg3} {
+foreach group $on_cssrc {
     foreach x $deg_x($group) {
         cut via1 [expr {$x - $hw_deg + 0.3}] [expr {$y_cssrc - 0.4}] [expr {$x + $hw_deg - 0.3}] [expr {$y_cssrc + 0.4}]
     }
@@ -632,15 +646,36 @@ foreach x $deg_x(dummy) {
     rect m1 [expr {$x - $hw_deg + 0.1}] $rail_sw_top [expr {$x + $hw_deg - 0.1}] [expr {$y_cssrc + 0.9}]
 }
 
-# segments, switches and gate filter tracks
+# Series pairs joined at their bottom ends, the half-weight pair in metal1
+# and the fixed pair in metal2 over it. The fixed pair's b unit takes its
+# top end over to the dummy beside it, which is on VSS.
+set xa [lindex $deg_x(halfa) 0]
+set xb [lindex $deg_x(halfb) 0]
+rect m1 [expr {$xa - $hw_deg + 0.1}] [expr {$y_seg - 0.5}] [expr {$xb + $hw_deg - 0.1}] [expr {$y_seg + 0.5}]
+set xa [lindex $deg_x(fixa) 0]
+set xb [lindex $deg_x(fixb) 0]
+rect m2 [expr {$xa - $hw_deg + 0.1}] [expr {$y_seg - 0.6}] [expr {$xb + $hw_deg - 0.1}] [expr {$y_seg + 0.6}]
+foreach x [list $xa $xb] {
+    cut via1 [expr {$x - $hw_deg + 0.3}] [expr {$y_seg - 0.4}] [expr {$x + $hw_deg - 0.3}] [expr {$y_seg + 0.4}]
+}
+rect m1 [expr {$xb - $hw_deg + 0.1}] [expr {$y_cssrc - 0.5}] \
+    [expr {[lindex $deg_x(dummy) end] - $hw_deg + 0.1}] [expr {$y_cssrc + 0.5}]
+
+# Segments, switches and gate filter tracks. A switch's drain comes up in
+# metal3 to a metal2 strap on the bottom ends of its segment, or for the
+# half-weight pair to the top end of halfb.
+set seg_units(h) halfb
+foreach k {0 1 2 3} {set seg_units($k) seg$k}
 set sw_next -1e9
-for {set k 0} {$k < 4} {incr k} {
-    set xs $deg_x(seg$k)
+set i 0
+foreach k $switches {
+    set xs $deg_x($seg_units($k))
+    set y_drain [expr {$k eq "h" ? $y_cssrc : $y_seg}]
     set gx0 [expr {[lindex $xs 0] - $hw_deg + 0.1}]
     set gx1 [expr {[lindex $xs end] + $hw_deg - 0.1}]
-    rect m2 $gx0 [expr {$y_seg - 0.6}] $gx1 [expr {$y_seg + 0.6}]
+    rect m2 $gx0 [expr {$y_drain - 0.6}] $gx1 [expr {$y_drain + 0.6}]
     foreach x $xs {
-        cut via1 [expr {$x - $hw_deg + 0.3}] [expr {$y_seg - 0.4}] [expr {$x + $hw_deg - 0.3}] [expr {$y_seg + 0.4}]
+        cut via1 [expr {$x - $hw_deg + 0.3}] [expr {$y_drain - 0.4}] [expr {$x + $hw_deg - 0.3}] [expr {$y_drain + 0.4}]
     }
 
     set sw_width [row_width $size(sw${k}_w) $size(sw${k}_l) $size(sw${k}_nf)]
@@ -648,14 +683,16 @@ for {set k 0} {$k < 4} {incr k} {
     set sw($k) [mos_row [expr {$sw_x0 + $sw_width / 2.0}] $y_sw $size(sw${k}_w) $size(sw${k}_l) $size(sw${k}_nf)]
     set sw_next [expr {$sw_x0 + $sw_width + 0.6}]
     tie_bar_a $sw($k)
+    set dx0 [lindex $xs 0]
+    set dx1 [lindex $xs end]
     foreach x [drop_positions $sw($k) -1e9 1e9] {
-        if {$x < $gx0 + 0.5 || $x > $gx1 - 0.5} continue
-        bar_drop $sw($k) b [list $x] $y_seg
-        cut via2 [expr {$x - 0.2}] [expr {$y_seg - 0.4}] [expr {$x + 0.2}] [expr {$y_seg + 0.4}]
+        if {$x < $dx0 - $hw_deg + 0.6 || $x > $dx1 + $hw_deg - 0.6} continue
+        bar_drop $sw($k) b [list $x] $y_drain
+        cut via2 [expr {$x - 0.2}] [expr {$y_drain - 0.4}] [expr {$x + 0.2}] [expr {$y_drain + 0.4}]
     }
 
     # gate to its filter
-    set ty [expr {$track_y0 + $k * 1.0}]
+    set ty [expr {$track_y0 + $i * 1.0}]
     set gxs [dict get $sw($k) strap_left]
     vwire m3 $gxs $ty [dict get $sw($k) gate_bottom] 0.5
     cut via2 [expr {$gxs - 0.14}] [expr {$ty - 0.14}] [expr {$gxs + 0.14}] [expr {$ty + 0.14}]
@@ -669,15 +706,16 @@ for {set k 0} {$k < 4} {incr k} {
     lassign [pad_landing [lindex $rt($k) 0] top] px py
     vwire m1 $px $py $ty 0.4
     stack $px $ty 0.26 0.26 m1 m2
+    incr i
 }
-set sw_x1 [expr {max($deg_x1, [dict get $sw(3) x1] + 1.0)}]
+set sw_x1 [expr {max($deg_x1, [dict get $sw(3) x1] + 1.0, [dict get $sw(h) x1] + 1.0)}]
 tap_row $deg_x0 $sw_x1 $rail_sw_top
 tap_row $deg_x0 $sw_x1 $rail_sw_bottom
 
 # CSSRC strap in metal4 over the top ends
 rect m4 [expr {$first - $hw_deg + 0.1}] $y_deg [expr {$last + $hw_deg - 0.1}] [expr {$y_cssrc + 0.9}]
 hwire m3 [expr {$first - $hw_deg + 0.1}] [expr {$last + $hw_deg - 0.1}] $y_cssrc 0.7
-foreach group {seg0 seg1 seg2 seg3 fixed} {
+foreach group $on_cssrc {
     foreach x $deg_x($group) {
         stack $x $y_cssrc [expr {$size(rdeg_w) - 1.2}] 0.5 m2 m4
     }
@@ -689,16 +727,16 @@ set vss_y0 [expr {$rail_sw_bottom - 0.5}]
 set vss_y1 [expr {$rail_sw_top + 0.5}]
 rect m4 $deg_x0 $vss_y0 $sw_x1 $vss_y1
 set fixed_x0 [expr {[lindex $deg_x(fixed) 0] - $hw_deg + 0.1}]
-set fixed_x1 [expr {[lindex $deg_x(dummy) end] + $hw_deg - 0.1}]
+set fixed_x1 [expr {[lindex $deg_x(fixed) end] + $hw_deg - 0.1}]
 rect m4 $fixed_x0 $vss_y1 $fixed_x1 [expr {$y_seg + 0.6}]
 foreach x $deg_x(fixed) {
     stack $x $y_seg [expr {$size(rdeg_w) - 1.2}] 0.5 m1 m4
-    if {$x > [dict get $sw(3) x1] + 1.5} {
+    if {$x > [dict get $sw(3) x1] + 1.5 && abs($x - [dict get $sw(h) xc]) > [dict get $sw(h) x1] - [dict get $sw(h) xc] + 1.5} {
         stack $x $rail_sw_top 0.6 0.26 m1 m4
         stack $x $rail_sw_bottom 0.6 0.26 m1 m4
     }
 }
-for {set k 0} {$k < 4} {incr k} {
+foreach k $switches {
     set ya [bar_centre $sw($k) a]
     foreach x [drop_positions $sw($k) -1e9 1e9] {
         set x [expr {$x + 1.2}]
@@ -795,6 +833,41 @@ label_port CGCAS m4 $x_cgcas $cgcas_y
 set casb_y   [dict get $casc gate_top]
 gate_line [runs_of $casc cs] $casb_y $x_pin_left
 label_port CASBIAS m4 [expr {$x_pin_left + 0.3}] $casb_y
+
+# ---------------------------------------------------------------------------
+# Cascode source capacitor
+# ---------------------------------------------------------------------------
+# A metal4 strap along the join band lands on every CS link, so that the
+# capacitor left of the rows reaches CASSRC without running along the narrow
+# join line. The strap drops to metal3 under the CGCAS line on the left edge
+# and enters the top plate from below, because the generator brings the
+# bottom plate up to metal4 along the right side of the capacitor.
+set y_strap [expr {$y_g + $fw / 2.0 + 1.0 + $plan(join_band) / 2.0}]
+set x_jump0 [expr {$x_cgcas + 1.0}]
+set x_jump1 [expr {$x_cgcas - 1.0}]
+foreach x $join_xs(cs) {
+    cut via3 [expr {$x - 0.16}] [expr {$y_strap - 0.16}] [expr {$x + 0.16}] [expr {$y_strap + 0.16}]
+}
+hwire m4 [expr {$x_jump0 - 0.25}] [expr {[lindex $join_xs(cs) end] + 0.3}] $y_strap 1.2
+foreach x [list $x_jump0 $x_jump1] {
+    stack $x $y_strap 0.32 0.32 m3 m4
+}
+hwire m3 $x_jump1 $x_jump0 $y_strap 0.5
+
+set ccas_bw [expr {$size(ccas_w) + 1.86}]
+set ccas_bh [expr {$size(ccas_l) + 0.4}]
+set ccas_x1 [expr {$x_jump1 - 1.0}]
+set ccas [mim $size(ccas_w) $size(ccas_l) [expr {$ccas_x1 - $ccas_bw / 2.0}] \
+              [expr {$y_strap + 1.5 + $ccas_bh / 2.0}]]
+set ccas_in [expr {[lindex $ccas 1 0] + 1.5}]
+hwire m4 [expr {$ccas_in - 0.6}] [expr {$x_jump1 + 0.3}] $y_strap 1.2
+vwire m4 $ccas_in [expr {$y_strap - 0.6}] [expr {[lindex $ccas 1 1] + 1.0}] 1.2
+
+# bottom plate to the tap row under it
+set ccas_tap_x [expr {[lindex $ccas 0 0] - 1.5}]
+set ccas_tap_y [dict get $casc rail_top]
+hwire m3 $ccas_tap_x [expr {[lindex $ccas 0 0] + 0.5}] $ccas_tap_y 0.6
+stack $ccas_tap_x $ccas_tap_y 0.3 0.3 m1 m3
 
 # ---------------------------------------------------------------------------
 # Cascode gate decoupling, CG sink and its source resistor
@@ -1083,7 +1156,7 @@ foreach {y x1} [list [dict get $main rail_top] $rows_x1 \
 }
 
 # VSS plate down to the bottom edge, right of the gate filters
-set vss_x0 [expr {max($fixed_x0, $rt_x(3) + 3.0)}]
+set vss_x0 [expr {max($fixed_x0, $rt_x($last_filter) + 3.0)}]
 rect m4 $vss_x0 [expr {$gy0 - 0.5}] [expr {$gx1 - 0.5}] $vss_y1
 for {set x [expr {$vss_x0 + 1.0}]} {$x < $gx1 - 1.0} {set x [expr {$x + 4.0}]} {
     stack $x $gy0 0.26 0.26 m1 m4
@@ -1104,7 +1177,7 @@ vwire m4 $spine_x $vss_y1 [expr {$rs_end_y + 0.5}] 2.5
 select clear
 # Port order as in the netlist
 set index 1
-foreach name {RFIN CGOUT CSOUT SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS} {
+foreach name {RFIN CGOUT CSOUT SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS TRIM3 TRIM2 TRIM1 TRIM0 HALF VDD VSS} {
     port $name index $index
     incr index
 }

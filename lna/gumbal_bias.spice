@@ -9,7 +9,7 @@
 * contacts an end, as drawn.
 
 .subckt gumbal_bias IBIAS EN SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS SFGATE
-+ SFSINK TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
++ SFSINK TRIM3 TRIM2 TRIM1 TRIM0 HALF VDD VSS
 
 * ---------------------------------------------------------------------------
 * Enable logic
@@ -143,11 +143,15 @@ XMcsc    CSREF CASBIAS CSREFD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 XMcsr    CSREFD CSREF CSREFSRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +        ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* The core's degeneration at 40 times, switched by the same trim word, so
-* that the CS gate follows the code and the CS current does not. Fixed
-* branch 340 ohm, weight-k branches 1360/k ohm with 1:40 copies of their
-* switches. The gates take the pins directly, because no RF reaches them.
-XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=11.27 r=60.8
+* The core's degeneration at 40 times, switched by the same trim word and
+* HALF, so that the CS gate follows the code and the CS current does not.
+* Fixed branch 389 ohm (3.5 units), half-weight branch 2720 ohm, weight-k
+* branches 1360/k ohm, each with a 1:40 copy of its switch. The gates take
+* the pins directly, because no RF reaches them.
+XRcsfix  CSREFSRC VSS sky130_fd_pr__res_generic_po w=2 l=13.23 r=60.8
+XRcssh   CSREFSRC CSREFSEGH sky130_fd_pr__res_generic_po w=2 l=107.31 r=60.8
+XMcsswh  CSREFSEGH HALF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1
++        ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRcss0   CSREFSRC CSREFSEG0 sky130_fd_pr__res_generic_po w=2 l=52.43 r=60.8
 XMcssw0  CSREFSEG0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1
 +        ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -283,6 +287,7 @@ Cw_csrefseg0  CSREFSEG0  VSS 1f
 Cw_csrefseg1  CSREFSEG1  VSS 1f
 Cw_csrefseg2  CSREFSEG2  VSS 1f
 Cw_csrefseg3  CSREFSEG3  VSS 1f
+Cw_csrefsegh  CSREFSEGH  VSS 2f
 Cw_casref     CASREF     VSS 7f
 Cw_casrefsrc  CASREFSRC  VSS 8f
 Cw_ibias      IBIAS      VSS 5f

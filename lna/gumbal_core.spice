@@ -12,7 +12,7 @@
 * contacts an end, as drawn.
 
 .subckt gumbal_core RFIN CGOUT CSOUT SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS
-+ TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
++ TRIM3 TRIM2 TRIM1 TRIM0 HALF VDD VSS
 
 * ---------------------------------------------------------------------------
 * Common-gate path
@@ -75,8 +75,12 @@ XRsink  SINKSRC VSS sky130_fd_pr__res_generic_po w=4 l=10.43 r=27.64
 * ---------------------------------------------------------------------------
 * Common-source path
 * ---------------------------------------------------------------------------
-* 5 pF DC block, 20 times the CS input; bottom plate (c1) on the gate side
-XCblock RFIN CSGATE sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+* 6.5 pF DC block, bottom plate (c1) on the gate side. It is above the 20
+* times the CS input that the divider needs, because the CS-path gain that
+* it returns pays for the cascode-source capacitor below. A larger block
+* puts more bottom plate on CSGATE, which costs S11 at ff_hot_rchigh
+* (10 pF drawn gave -7.88 dB there).
+XCblock RFIN CSGATE sky130_fd_pr__cap_mim_m3_1 w=57.0 l=57.0
 XRcsg   CSBIAS CSGATE VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 
 * gm near 74 mS at 7 mA, as wide as the 0.9 pF input budget allows. L stays
@@ -90,6 +94,12 @@ XMcs    CASSRC CSGATE CSSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
 * cascode's source, which widened the balance spread over the corners.
 XMcas   CSOUT CASBIAS CASSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
 +       ad=46.4 as=55.1 pd=338.56 ps=402.04
+
+* 180 fF delay at the cascode source, top plate on CASSRC. The pole there
+* is set by the cascode's own gm, which falls at the cold corners where the
+* CG path lags most, so it buys more phase per dB of CS gain than a larger
+* CSOUT capacitor. It also lowers the CS Miller capacitance at 2.5 GHz.
+XCcas   CASSRC VSS sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 
 * R_cs 120 ohm, twenty-eight units, n = 2.0. The lower n of revision 3
 * moves the balance points of the fast corners into the trim range, and
@@ -127,9 +137,11 @@ XRcs28  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
 * Degeneration and trim
 * ---------------------------------------------------------------------------
 * Every segment is one 34 ohm unit, 16 ohm of body and 18 ohm of heads.
-* Four in parallel form the fixed branch, the fewest that keep the step from
-* code 0 to 1 under 0.75 dB, so that the range reaches the balance points
-* of the cold corners. A branch of weight k is k units and a switch of k
+* The fixed branch holds four units' conductance while HALF is high, the
+* fewest that keep the step from code 0 to 1 under 0.75 dB, so that the
+* range reaches the balance points of the cold corners. It is three units
+* and a two-unit series branch, and the switched half-weight pair gives
+* the last half unit, so a trial with HALF low sits half a step lower. A branch of weight k is k units and a switch of k
 * times 120 um. The switches are twice those of revision 2, because their
 * on-resistance limits the reach of the high codes at 85 C. gumbal_bias
 * copies the whole network at 1:40, so the CS current holds over the codes.
@@ -137,7 +149,16 @@ XRcs28  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
 XRf1    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf2    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf3    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
-XRf4    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
+XRf4a   CSSRC FIXMID sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
+XRf4b   FIXMID VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
+
+* half weight, two units in series. Its switch is that of weight 1, so its
+* share of the branch is half theirs and the held level sits within 0.06
+* of a step of four fixed units at tt.
+XRha    CSSRC HALFMID sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
+XRhb    HALFMID SEGH sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
+XMswh   SEGH SWGH VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12
++       ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * weight 1
 XR0a    CSSRC SEG0 sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
@@ -179,9 +200,11 @@ XRt0    TRIM0 SWG0 VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 XRt1    TRIM1 SWG1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 XRt2    TRIM2 SWG2 VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 XRt3    TRIM3 SWG3 VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
+XRth    HALF SWGH VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
 XCt0    SWG0 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCt1    SWG1 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCt2    SWG2 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCt3    SWG3 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCth    SWGH VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 .ends gumbal_core

@@ -6,11 +6,13 @@
 
 .subckt gumbal_lna RFIN OUTP OUTN IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
+* HALF is tied high, because the half-weight segment is on whenever a code
+* is held, and the TRIM pins hold one here.
 Xcore RFIN CGOUT CSOUT SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS
-+     TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS gumbal_core
++     TRIM3 TRIM2 TRIM1 TRIM0 VDD VDD VSS gumbal_core
 
 Xbias IBIAS EN SINKBIAS CGBIAS CGCAS CSBIAS CASBIAS SFGATE SFSINK
-+     TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS gumbal_bias
++     TRIM3 TRIM2 TRIM1 TRIM0 VDD VDD VSS gumbal_bias
 
 Xsf   CGOUT CSOUT OUTP OUTN SFGATE SFSINK VDD VSS gumbal_sf
 
