@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 CONFIG    := signoff/gumbal.toml
-BENCHES   := ac noise power tran stab startup headroom trim model \
+BENCHES   := ac noise power tran stab startup headroom half trim model \
              det_slope det_load cmp_offset caltb
 PYTHON    ?= python3
 PDK_ROOT  ?= /opt/pdk

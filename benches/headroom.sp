@@ -100,6 +100,7 @@ save @m.xdut.xsf.xmfp.msky130_fd_pr__nfet_01v8[id] vsup#branch
 * stack and its replica are read at both ends of the range.
 set margin_min = 10
 set pfet_min = 10
+set cascode_min = 10
 set worst = none
 set cs_low = 1e3
 set cs_high = 0
@@ -163,6 +164,13 @@ foreach code 8 0 15
       set worst = "$name at code $code"
     end
   end
+  * the CS cascode alone, which the CS current and R_cs squeeze first
+  let cascode = m_xpcas
+  let smallest = $cascode_min
+  if cascode < smallest
+    set cascode_min = "$&cascode"
+  end
+
   let pfet = m_xmcgp
   echo "margin $code m_xmcgp $&pfet V"
   let smallest = $pfet_min
@@ -199,10 +207,12 @@ end
 
 let margin_min_mv = $margin_min*1e3
 let margin_cg_pfet_mv = $pfet_min*1e3
+let margin_cs_cascode_mv = $cascode_min*1e3
 let i_cs_spread_pct = ($cs_high/$cs_low - 1)*100
 echo "smallest margin at $worst"
 echo "margin_min_mv = $&margin_min_mv"
 echo "margin_cg_pfet_mv = $&margin_cg_pfet_mv"
+echo "margin_cs_cascode_mv = $&margin_cs_cascode_mv"
 echo "i_cs_spread_pct = $&i_cs_spread_pct"
 .endc
 .end

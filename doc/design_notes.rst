@@ -529,3 +529,114 @@ The detector's change at -25 dBm runs from about 14 mV at ff_hot_rclow to about 
 -----------------------
 
 The first bias took its 20 uA references through resistors from VDD, so every current of the chain rose by about a third from 1.62 to 1.98 V, the detector's load drop with it and each pair's gain with its current. At the crossings at 1.98 V and -20 C the samples went into the second pair's compression, and the slope at ff, 1.98 V, -20 C, low R and C fell to 17.7 mV/dB, under the 20 mV/dB budget. The references now mirror the LNA's IBIAS diode, 1:1, through a pfet mirror, with a switch on DET_EN in the nfet leg so that nothing flows while disabled. The same crossing then gave 55.7 mV/dB, and the lowest slope over the lock corners and crossings was 25.5 mV/dB at ff_hot_rclow, where the fixed current meets the low poly.
+
+11. Phase and range together
+============================
+
+Revision 3 left the phase error at the chosen code at 8.66 deg at ss_cold, and the project's own trim search over its 30 fixed seeds there gave 7.0 to 10.71 deg, three samples over the 10 deg row. The CG path lags the CS path at every corner, so the fix adds delay on the CS side and returns the CS-path gain that the delay costs. Revision 4 puts 180 fF from the CS cascode source (CASSRC) to VSS and raises the CS DC block from 5 to 6.5 pF, and adds the half-weight segment. The attempts below were made in this order. Figures marked copy come from copies of the revision 3 extracted core with the netlist edited, run by the project's trim search and ac and noise decks outside the sign-off. Figures marked drawn come from the drawn and extracted core of each attempt, DRC and LVS clean, through ``signoff sim`` with 30 samples at tt, ss_cold and ff_hot_rclow.
+
+11.1 Cascode source and DC block
+--------------------------------
+
+The first attempt took the direction of the plan, about 160 fF at CASSRC and a 6 pF block, on a copy with the half-weight segment. The phase error fell to 5.60 deg at ss_cold (6.75 deg at worst over 30 samples), but the ff_hot_rclow samples spread over codes 8 to 15, and one chose code 15. Each sample's distance to the code 0 and code 15 decisions, in dB of CS-path gain, showed why: the corner and mismatch spread left about 0.6 dB of the range unused in all, nearly all of it at the bottom (0.62 dB from code 0 at ss_cold, -0.07 dB from code 15 at ff_hot_rclow). A larger block moves every balance point down by the same number of dB. A copy with about 190 fF and a 9.9 pF block put 0.40 dB at the bottom and 0.26 dB at the top, with the phase error at 5.10 deg at ss_cold and 6.71 deg at worst, and S11 at ff_hot_rchigh at -8.12 dB.
+
+11.2 Bottom plate of the large block
+------------------------------------
+
+Drawn, the 10 pF block with 240 fF at CASSRC gave S11 of -7.88 dB at ff_hot_rchigh, a miss of the s11 row. The copy had kept the 5 pF block's parasitics. The larger bottom plate raised the extracted capacitance from CSGATE to VSS from 62 to 98 fF, and Magic's fringe between the plates from RFIN to CSGATE from 218 to 430 fF. With the CSGATE parasitic set back to 62 fF in that netlist, S11 came to -8.11 dB, so the bottom plate set the loss. S11 at ff_hot_rchigh therefore bounds the block, and with it how far the spread can be moved down.
+
+11.3 Drawn attempts
+-------------------
+
+The table below gives the drawn attempts at the corners that bound each figure, against revision 3 with the same benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Block, CASSRC capacitor
+     - S11 ff_hot_rchigh
+     - Gain ff_hot_rchigh
+     - Phase ss_cold, nominal
+     - Phase, 90 samples, worst
+     - Codes, 90 samples
+     - Margin to code 15, ff_hot_rclow
+   * - 5 pF, none (revision 3)
+     - -8.18 dB
+     - 13.54 dB
+     - 8.66 deg
+     - 10.71 deg
+     - 1 to 14
+     - 0.06 dB
+   * - 10 pF, 240 fF
+     - -7.88 dB
+     - 13.46 dB
+     - 3.79 deg
+     - not run
+     - not run
+     - not run
+   * - 6 pF, 240 fF
+     - -8.16 dB
+     - 13.35 dB
+     - 3.76 deg
+     - not run
+     - code 11 at nominal
+     - not run
+   * - 6 pF, 120 fF
+     - -8.12 dB
+     - 13.47 dB
+     - 6.06 deg
+     - 8.10 deg
+     - 1 to 14
+     - 0.05 dB
+   * - 6 pF, 150 fF
+     - -8.13 dB
+     - 13.44 dB
+     - 5.49 deg
+     - 7.53 deg
+     - 1 to 14
+     - 0.03 dB
+   * - 6.5 pF, 180 fF (kept)
+     - -8.10 dB
+     - 13.43 dB
+     - 4.93 deg
+     - 6.68 deg
+     - 1 to 13
+     - 0.07 dB
+
+The capacitor at CASSRC lowers the CS Miller capacitance at 2.5 GHz, so it improves S11, while it costs CS-path gain at 2.45 GHz and moves the hot corners up. The block returns that gain and costs S11 through its bottom plate. The kept point holds about 3.3 deg of the phase row under mismatch at ss_cold and keeps a spare code at both ends, at a cost of 0.08 dB of S11 and 0.11 dB of gain at ff_hot_rchigh. The margin to code 15 at ff_hot_rclow stays near that of revision 3, so the re-centring that the plan asked for is not reached within the S11 row.
+
+11.4 Layout of the capacitor and the series pairs
+-------------------------------------------------
+
+CASSRC joins the CS and its cascode through the metal3 links of each unit, and a capacitor at the end of the 0.3 um join line would have seen the node through about 25 ohm of metal2, against the cascode's 12 ohm. The capacitor therefore sits left of the rows and takes CASSRC from a 1.2 um metal4 strap along the join band, with a cut onto every CS link. The first drawing ran that strap into the capacitor across its right side, where the generator brings the bottom plate up to metal4, and LVS found CASSRC on VSS. The strap now enters the top plate from below.
+
+The two-unit series pairs of the fixed branch and of the half-weight segment were first placed at the left end of the degeneration row, where the CS source drops reach down from the rows above, and DRC found the half-weight switch's drain drops against the CSSRC drops. Both pairs now close the right end, where no drop lands, with the b unit of each beyond the CSSRC strap.
+
+11.5 Half-weight switch
+-----------------------
+
+With HALF high, the three fixed units, the fixed series pair and the half-weight pair must hold the conductance of revision 3's four fixed units. On copies of the revision 3 extracted core at tt, the CS-path gain with HALF high fell short of revision 3 by the following fractions of the step to the next code (to code 15 from code 14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Half-weight switch
+     - Code 0
+     - Code 8
+     - Code 15
+   * - 60 um, the share of a weight-1 switch
+     - 0.112
+     - 0.099
+     - 0.087
+   * - 120 um (kept)
+     - 0.060
+     - 0.054
+     - 0.048
+   * - 240 um
+     - 0.031
+     - 0.028
+     - 0.025
+
+A switch of half the weight-1 width leaves the held level more than a tenth of a step low at code 0, because the fixed unit that the pair replaces has no switch. The kept switch is that of weight 1. The half bench (benches/half.sp) reads the drop from HALF high to HALF low in steps of the held level at codes 0, 8 and 15 at every lock corner, 0.53 to 0.69 of a step. The drop is above half a step at the low codes because the conductance falls from four units to three and a half, a larger share there than a step from four units to five.

@@ -149,6 +149,41 @@ The plan was reviewed before design work by working concrete cases through it. T
      - medium
      - The logic waits 44 clocks after a code change and 14 after the selector moves, 880 and 280 ns at 50 MHz, which cover the settling of each sample to 0.1 dB at ss_cold and ss_hot_rclow. The slowest node was the CS gate bias, 20 kohm into the 5 pF DC block, not the follower coupling (doc/design_notes.rst, 10.5).
      - The det_settle_code and det_settle_select rows at ss_cold and ss_hot_rclow (benches/det_settle.sp, steps from code 8 to 0 and 15 on each output, and the selector from OUTP to OUTN).
+   * - R30
+     - The phase error breaks its row under mismatch at the cold corners. At ss_cold it was 8.66 deg at nominal, and the project's trim search over its 30 fixed seeds there gave 7.0 to 10.71 deg, three samples over the 10 deg row. The locked mismatch run, at tt and ff_hot_rclow, never showed it.
+     - high
+     - Revision 4 of the trim (doc/design_notes.rst, section 11): 180 fF from the CS cascode source to VSS and a 6.5 pF DC block in place of 5 pF, sized on the drawn core. The locked mismatch run also covers ss_cold.
+     - phase_error and phase_error_mc at tt, ss_cold and ff_hot_rclow (6.68 deg at worst over 30 samples at ss_cold, 4.93 deg there at nominal), imbalance_mc and trim_spare_mc at the same corners, and the second set of 30 seeds outside CI (doc/design_notes.rst, 11.6).
+   * - R35
+     - Drawing a cell renumbers the extracted devices, so every fixed-seed mismatch sample is drawn anew. At ff_hot_rclow the samples reach code 14 and the top steps are about 0.06 dB, so a redraw can land a sample on code 15, where trim_spare_mc fails.
+     - medium
+     - The row stays a gate. The spread was measured in dB from each sample to the code 0 and code 15 decisions (doc/design_notes.rst, 11.1 and 11.3). The re-centring that the plan asks for costs S11 at ff_hot_rchigh through the DC block's bottom plate, so the kept point leaves the top margin near revision 3's (0.07 dB) and the bottom margin at 0.39 dB. The drawn bias and front-end cells will redraw the samples again.
+     - trim_spare_mc at tt, ss_cold and ff_hot_rclow in CI, and the second set of 30 seeds at the same corners outside CI (doc/design_notes.rst, 11.6). The cells drawn later are not built yet, so the redraw that they bring is not covered.
+   * - R36
+     - About 370 fF already loads CSOUT, so 28 fF more buys about 2 deg and costs the CS-path gain that moves the hot corners up two codes. Reaching 5 deg that way needs about 100 fF and pushes ff_hot_rclow past code 15.
+     - medium
+     - The CSOUT equaliser stays at 80 fF. The delay is added at the cascode source, where the pole is set by the cascode's own transconductance, and the DC block returns the gain.
+     - The phase and code rows at the three mismatch corners. A copy of the revision 3 core without the CSOUT equaliser, with about 290 fF at the cascode source and a 6 pF block, gave 9.88 deg at ss_cold and samples on code 0 there, so the equaliser is kept.
+   * - R37
+     - The CS cascode had about 11 mV to spare at ss_hot_rclow at code 15. One R_cs unit less, or more CS current, takes about 35 mV from it.
+     - high
+     - Neither lever is used. R_cs, the CS current and the cascode are as in revision 3, and the headroom bench prints the CS cascode's own margin at every corner.
+     - The headroom rows at codes 8, 0 and 15, and the headroom bench's margin_cs_cascode_mv (118 mV at ss_hot_rclow, the smallest of the lock corners) at every lock corner and crossing.
+   * - R38
+     - Less delay in the CG path costs range and CG headroom, and gains at most about 1 deg before the CG-path gain moves the balance point by a code.
+     - medium
+     - The CG path is left as built, and the delay is added on the CS side.
+     - The phase rows.
+   * - R39
+     - A half-weight segment added on top of the fixed branch raises every held level by half a step, 0.34 dB at code 0, and moves the cold corners' samples onto code 0.
+     - high
+     - The fixed branch gives up half a unit as the segment goes in: three units and a two-unit series branch, with the half-weight pair switched by a 120 um switch on HALF. The CS replica in gumbal_bias copies it at 1:40 on the same control. On copies of the revision 3 core the held level came within 0.06 of a step of revision 3 at codes 0, 8 and 15 at tt (doc/design_notes.rst, 11.5).
+     - The half bench (half_drop_min and half_drop_max rows, 0.53 to 0.69 of a step at every lock corner), trim_spare_mc at ss_cold (codes 1 to 3), and cs_current_codes.
+   * - R40
+     - The trim steps fall from 0.64 dB at code 0 to 0.06 dB at code 15. Evening them by series segments needs an MSB switch near 3 mm wide, whose 1.7 pF at the CS source lowers the CS gain at 2.45 GHz and moves the phase.
+     - medium
+     - The binary parallel segments stay. Wider weight-4 and weight-8 switches were tried on copies of the drawn core: twice the width moved the top margin at ff_hot_rclow from 0.07 to 0.11 dB and the bottom margin at ss_cold from 0.39 to 0.24 dB, because their off-state capacitance bypasses the degeneration at the low codes, so they were not kept.
+     - The trim_step row and the code spread rows.
 
 2. Not covered yet
 ==================

@@ -70,7 +70,7 @@ MODELS     = ["continuous/parameters_fet_tt", "continuous/parameters_res_nom",
               "rescap/res_typical__cap_typical", "rescap/res_typical__cap_typical__lin"]
 SPICEINIT  = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 MARGIN     = re.compile(r"^margin (\d+) (m_\w+) (\S+) V$")
-FIGURE     = re.compile(r"^(margin_min_mv|margin_cg_pfet_mv|i_cs_spread_pct) = (\S+)$")
+FIGURE     = re.compile(r"^(margin_min_mv|margin_cg_pfet_mv|margin_cs_cascode_mv|i_cs_spread_pct) = (\S+)$")
 CURRENT    = re.compile(r"^i_cs_code_ma (\d+) (\S+)$")
 CODES      = (8, 0, 15)
 
@@ -141,6 +141,9 @@ def test_smallest_margin_is_reported(typical):
     assert len(printed) == 31 * len(CODES)
     assert found["margin_min_mv"] == pytest.approx(1e3 * min(printed.values()), abs=1e-3)
     assert found["margin_cg_pfet_mv"] == pytest.approx(1e3 * min(pfet.values()), abs=1e-3)
+    cascode = [value for (code, name), value in printed.items() if name == "m_xpcas"]
+    assert len(cascode) == len(CODES)
+    assert found["margin_cs_cascode_mv"] == pytest.approx(1e3 * min(cascode), abs=1e-3)
 
 
 # The CS replica copies the trim, so the end codes move the CS source and
