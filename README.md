@@ -145,4 +145,4 @@ The project is laid out as follows.
 | signoff/ | sign-off configurations, locked limits copy and the pending list |
 | scripts/ | the results table of `make`, the crossings and datasheet configurations, the trim code table, the noise breakdown, the plots and the layout picture |
 | doc/ | datasheet, design review table, design notes and the plots |
-| tests/ | tests of the trim search, the headroom bench, the netlist script, the model, the model bench, the noise breakdown, the plots, the calibration bench and the flow script, their inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the trim search, the headroom bench, the half-weight segment bench, the netlist script, the model, the model bench, the noise breakdown, the plots, the calibration bench and the flow script, their inputs in tests/cases/, planted faults in tests/faults/ |
