@@ -5,7 +5,7 @@ Gumbal Design Notes
 1. Scope
 ========
 
-Each note below is a design failure met while the LNA was built, with its cause and the fix. Sections 2 and 3 cover the first cut, sections 4 and 5 revision 2 of the input stage, section 6 revision 3 of the trim range, section 7 the crossings, section 8 the behavioural model, section 9 the interdigitated core and section 10 the calibration front end. Figures are from the schematic at the corner named, from single bench runs, unless a sign-off run or the extracted core is named. Sections 5 to 7 name the run of each table.
+Each note below is a design failure met while the LNA was built, with its cause and the fix. Sections 2 and 3 cover the first cut, sections 4 and 5 revision 2 of the input stage, section 6 revision 3 of the trim range, section 7 the crossings, section 8 the behavioural model, section 9 the interdigitated core, section 10 the calibration front end and section 11 revision 4 of the trim, phase and range together. Figures are from the schematic at the corner named, from single bench runs, unless a sign-off run or the extracted core is named. Sections 5 to 7 name the run of each table.
 
 2. First cut failures and fixes
 ===============================
@@ -640,3 +640,86 @@ With HALF high, the three fixed units, the fixed series pair and the half-weight
      - 0.025
 
 A switch of half the weight-1 width leaves the held level more than a tenth of a step low at code 0, because the fixed unit that the pair replaces has no switch. The kept switch is that of weight 1. The half bench (benches/half.sp) reads the drop from HALF high to HALF low in steps of the held level at codes 0, 8 and 15 at every lock corner, 0.53 to 0.69 of a step. The drop is above half a step at the low codes because the conductance falls from four units to three and a half, a larger share there than a step from four units to five.
+
+11.6 Kept point
+---------------
+
+The table below gives the kept point from ``signoff run signoff/gumbal.toml`` with the core extracted, against revision 3 from the same configuration, with the half-weight segment on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot_rclow
+     - ff_hot_rclow
+     - ff_hot_rchigh
+   * - Chosen code
+     - 3
+     - 2
+     - 9
+     - 10
+     - 5
+   * - Phase error at the chosen code, deg (revision 3)
+     - 3.30 (6.67)
+     - 4.93 (8.66)
+     - 0.71 (3.88)
+     - 1.35 (4.69)
+     - 0.61 (5.11)
+   * - Imbalance at the chosen code, dB
+     - 0.10
+     - 0.02
+     - 0.00
+     - 0.01
+     - 0.05
+   * - S11, dB (revision 3)
+     - -9.21 (-9.37)
+     - -8.83 (-8.96)
+     - -9.35 (-9.51)
+     - -8.82 (-8.96)
+     - -8.10 (-8.18)
+   * - Gain, lowest, dB (revision 3)
+     - 15.71 (15.74)
+     - 15.53 (15.58)
+     - 15.45 (15.47)
+     - 13.55 (13.57)
+     - 13.43 (13.54)
+   * - NF at 0.9 GHz, dB (revision 3)
+     - 4.41 (4.44)
+     - 3.86 (3.88)
+     - 5.15 (5.18)
+     - 5.34 (5.38)
+     - 4.99 (5.02)
+   * - NF at 2.45 GHz, dB (revision 3)
+     - 5.09 (5.06)
+     - 4.65 (4.60)
+     - 6.05 (6.00)
+     - 6.25 (6.21)
+     - 6.14 (6.05)
+   * - Start-up, us (revision 3)
+     - 3.08 (2.87)
+     - 3.49 (3.26)
+     - 2.40 (2.22)
+     - 2.39 (2.22)
+     - 3.42 (3.22)
+
+Over the locked mismatch runs the phase error is 4.56 deg at worst at tt, 6.68 deg at ss_cold and 2.24 deg at ff_hot_rclow, the imbalance 0.17, 0.23 and 0.05 dB, and the codes 2 to 4, 1 to 3 and 7 to 13. The larger block slows the CS gate bias (20 kohm into it), so the start-up time rose by about 0.2 us and the calibration's settling after a code step to 744 ns at ss_hot_rclow (693 ns before), inside the 880 ns wait. The CS cascode keeps 118 mV above its saturation voltage at ss_hot_rclow, the least of the lock corners (headroom bench, margin_cs_cascode_mv).
+
+The records below were run outside CI on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Result
+   * - Second set of 30 seeds, ``signoff sim signoff/gumbal.toml trim --corner tt,ss_cold,ff_hot_rclow --samples 30 --seed 1000``
+     - codes 2 to 4, 1 to 3 and 7 to 13; phase error 2.23 to 4.31, 3.35 to 6.59 and 0.37 to 2.23 deg; imbalance 0.21, 0.19 and 0.07 dB at worst
+   * - 30 samples at ff, 1.98 V, -20 C, high R and C, ``signoff sim scripts/crossings.toml trim --corner ff_cold_rchigh --samples 30``
+     - code 3 at nominal with 6.06 deg (9.4 deg in revision 3); samples at codes 2 to 4, phase error 5.22 to 7.32 deg, imbalance 0.19 dB at worst, largest step 0.78 dB in one sample
+   * - S11 at ff_hot_rchigh over 30 samples, the ac bench with mismatch on (seeds 1 to 30)
+     - -8.23 to -7.87 dB, five samples above -8 dB, mean -8.07 dB; revision 3 with the same seeds gave -8.35 to -7.93 dB, two samples above -8 dB
+
+S11 is judged at the corners only, where it is met, but the mismatch spread at ff_hot_rchigh now crosses -8 dB in one sample of six. A change that lowers the input capacitance or Rin at ff_hot_rchigh would win it back.
