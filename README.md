@@ -74,7 +74,7 @@ The following figures come from `signoff run signoff/gumbal.toml` with gumbal_co
 | CS current over codes 8, 0 and 15 (%) | at most 10 | 0.6 | 0.3 | 1.9 | 0.3 | 2.9 | met |
 | CS cascode Vds - Vdsat at codes 8, 0 and 15 (mV) | printed | 526 | 519 | 118 | 242 | 274 | |
 | Drop from held to trial level at codes 0, 8 and 15 (steps) | 0.4 to 0.8 | 0.53 to 0.67 | 0.53 to 0.66 | 0.54 to 0.69 | 0.54 to 0.69 | 0.54 to 0.67 | met |
-| Largest trim step (dB) | at most 0.75 | 0.66 | | | 0.58 | | met |
+| Largest trim step (dB) | at most 0.75 | 0.66 | 0.65 | | 0.58 | | met |
 | Chosen code | 1 to 14 | 3 | 2 | 9 | 10 | 5 | met |
 | Chosen code, 30 samples | 1 to 14 | 2 to 4 | 1 to 3 | | 7 to 13 | | met |
 
