@@ -731,7 +731,11 @@ set fixed_x1 [expr {[lindex $deg_x(fixed) end] + $hw_deg - 0.1}]
 rect m4 $fixed_x0 $vss_y1 $fixed_x1 [expr {$y_seg + 0.6}]
 foreach x $deg_x(fixed) {
     stack $x $y_seg [expr {$size(rdeg_w) - 1.2}] 0.5 m1 m4
-    if {$x > [dict get $sw(3) x1] + 1.5 && abs($x - [dict get $sw(h) xc]) > [dict get $sw(h) x1] - [dict get $sw(h) xc] + 1.5} {
+    set clear 1
+    foreach k $switches {
+        if {$x > [dict get $sw($k) x0] - 1.5 && $x < [dict get $sw($k) x1] + 1.5} {set clear 0}
+    }
+    if {$clear} {
         stack $x $rail_sw_top 0.6 0.26 m1 m4
         stack $x $rail_sw_bottom 0.6 0.26 m1 m4
     }
