@@ -579,9 +579,9 @@ The table below gives the drawn attempts at the corners that bound each figure, 
      - -8.16 dB
      - 13.35 dB
      - 3.76 deg
-     - not run
-     - code 11 at nominal
-     - not run
+     - 5.89 deg
+     - 1 to 15
+     - -0.09 dB
    * - 6 pF, 120 fF
      - -8.12 dB
      - 13.47 dB
