@@ -131,8 +131,8 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R22
      - Keeping a bit while OUTP is larger ends on the largest code at which it is, which leaves up to a whole step, and a test of "within one code" passes it.
      - high
-     - A half-weight segment, on while a code is held and off during trials. The logic drives it (HALF) and the model moves each held code by half a step. The segment itself is added to the core with the loop on transistors, and signoff/pending lists it until then.
-     - The logic testbench (caltb): balance points at every code and at 0.05 and 0.95 of a step above it, in tables whose steps grow and shrink along the code, each judged against the nearest code and a residual of half a step. The transistor run of the closed loop comes with the segment.
+     - A half-weight segment, on while a code is held and off during trials. The logic drives it (HALF) and the model moves each held code by half a step. The segment is in the core (R39), tied on in the top level until the loop is closed on transistors.
+     - The logic testbench (caltb): balance points at every code and at 0.05 and 0.95 of a step above it, in tables whose steps grow and shrink along the code, each judged against the nearest code and a residual of half a step. The half bench on transistors (half_drop_min and half_drop_max). The transistor run of the closed loop is not built yet.
    * - R23
      - A binary trim widened to 3.2 dB gives steps of 0.70, 0.53 and 0.42 dB at the low codes, cannot keep code 8 at typical, and a CS replica at the centre code lets the CS current move by about 15 percent over the codes, against the CS headroom at ss_hot_rclow.
      - high
@@ -188,4 +188,4 @@ The plan was reviewed before design work by working concrete cases through it. T
 2. Not covered yet
 ==================
 
-Every finding has a covering run or test except the parts of R22 and R24 that wait for the closed loop on transistors: the half-weight segment in the core and the timed calibration run. Those of R4, R11 and R20 (noise at the hot corners) show the rows still missed, and signoff/pending lists them as out of reach.
+Every finding has a covering run or test except these. R22 and R24 wait for the closed loop on transistors and its timed run. R35 waits for the bias, follower and front-end cells to be drawn, each of which redraws the mismatch samples again. Those of R4, R11 and R20 (noise at the hot corners) show the rows still missed, and signoff/pending lists them as out of reach. R26 to R29 and R31 to R34 belong to the calibration front end's next revision and are not in this table yet.
