@@ -723,3 +723,8 @@ The records below were run outside CI on the same netlists.
      - -8.23 to -7.87 dB, five samples above -8 dB, mean -8.07 dB; revision 3 with the same seeds gave -8.35 to -7.93 dB, two samples above -8 dB
 
 S11 is judged at the corners only, where it is met, but the mismatch spread at ff_hot_rchigh now crosses -8 dB in one sample of six. A change that lowers the input capacitance or Rin at ff_hot_rchigh would win it back.
+
+11.7 Headroom under mismatch at the cold, low-R crossing
+--------------------------------------------------------
+
+The smallest saturation margin is thinnest at the ss, 1.62 V, -20 C, low R and C crossing, 100.3 mV at nominal (100.6 mV in revision 3), on the CS at code 0, where the degeneration and so the CS source sit highest. The headroom bench run there with mismatch on (seeds 1 to 30, by hand outside CI) gave 80.0 to 123.9 mV, with 16 of 30 samples under the 100 mV of the headroom row, most of them on the CS at code 0. Revision 3 with the same seeds, which draw other values on its netlist, gave 84.6 to 122.1 mV with 9 under 100 mV, so the shortfall predates revision 4, which moves no DC level by design. The row is judged at the lock corners, where it is met (105 mV at worst, ss_cold), and signoff/pending lists the crossing under mismatch as open.
