@@ -722,6 +722,64 @@ The records below were run outside CI on the same netlists.
    * - S11 at ff_hot_rchigh over 30 samples, the ac bench with mismatch on (seeds 1 to 30)
      - -8.23 to -7.87 dB, five samples above -8 dB, mean -8.07 dB; revision 3 with the same seeds gave -8.35 to -7.93 dB, two samples above -8 dB
 
+``make crossings`` gave the following at the six crossings, with the core extracted. The noise rows miss at the hot crossings as at the hot lock corners, and every other row is met. At ff, 1.98 V, -20 C (low R and C) and at ss, 1.62 V, -20 C, low R and C, the det_ripple row was reported as not measured, because signoff takes a ripple of 0.025 mV for a figure in the wrong unit. The bench prints it in mV, and it is that small there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Crossing
+     - Code
+     - Phase error, deg
+     - S11, dB
+     - NF 0.9 / 2.45 GHz, dB
+     - CS cascode margin, mV
+     - Slope, mV/dB
+   * - ss, 1.62 V, 85 C, high R and C
+     - 4
+     - 1.97
+     - -8.88
+     - 4.81 / 5.92
+     - 169
+     - 52.0
+   * - ff, 1.98 V, -20 C, low R and C
+     - 6
+     - 5.74
+     - -9.61
+     - 4.07 / 4.32
+     - 693
+     - 55.0
+   * - ff, 1.98 V, -20 C, high R and C
+     - 3
+     - 6.06
+     - -9.30
+     - 3.69 / 4.11
+     - 728
+     - 26.7
+   * - ss, 1.62 V, -20 C, low R and C
+     - 5
+     - 3.95
+     - -9.41
+     - 4.20 / 4.80
+     - 470
+     - 34.6
+   * - tt, 1.62 V, 85 C
+     - 4
+     - 1.63
+     - -9.10
+     - 4.92 / 5.84
+     - 189
+     - 43.1
+   * - tt, 1.98 V, -20 C
+     - 2
+     - 4.65
+     - -9.31
+     - 3.92 / 4.42
+     - 806
+     - 27.0
+
+Over the 101 runs of ``make trim-codes`` (lock corners, the three locked mismatch runs and the crossings) the codes run from 1 to 13. The CS cascode margins at the crossings come from ``signoff sim scripts/crossings.toml headroom`` on the same netlists.
+
 S11 is judged at the corners only, where it is met, but the mismatch spread at ff_hot_rchigh now crosses -8 dB in one sample of six. A change that lowers the input capacitance or Rin at ff_hot_rchigh would win it back.
 
 11.7 Headroom under mismatch at the cold, low-R crossing
