@@ -718,7 +718,7 @@ The records below were run outside CI on the same netlists.
    * - Second set of 30 seeds, ``signoff sim signoff/gumbal.toml trim --corner tt,ss_cold,ff_hot_rclow --samples 30 --seed 1000``
      - codes 2 to 4, 1 to 3 and 7 to 13; phase error 2.23 to 4.31, 3.35 to 6.59 and 0.37 to 2.23 deg; imbalance 0.21, 0.19 and 0.07 dB at worst
    * - 30 samples at ff, 1.98 V, -20 C, high R and C, ``signoff sim scripts/crossings.toml trim --corner ff_cold_rchigh --samples 30``
-     - code 3 at nominal with 6.06 deg (9.4 deg in revision 3); samples at codes 2 to 4, phase error 5.22 to 7.32 deg, imbalance 0.19 dB at worst, largest step 0.78 dB in one sample
+     - code 3 at nominal with 6.06 deg (9.4 deg in revision 3); samples at codes 2 to 4, phase error 5.22 to 7.32 deg, imbalance 0.19 dB at worst; the largest step (code 0 to 1) is 0.71 dB at nominal and over 0.75 dB in 8 of 30 samples, 0.78 dB at most, where the trim_step row, judged without mismatch at tt, ss_cold and ff_hot_rclow, does not reach
    * - S11 at ff_hot_rchigh over 30 samples, the ac bench with mismatch on (seeds 1 to 30)
      - -8.23 to -7.87 dB, five samples above -8 dB, mean -8.07 dB; revision 3 with the same seeds gave -8.35 to -7.93 dB, two samples above -8 dB
 

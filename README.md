@@ -78,7 +78,7 @@ The following figures come from `signoff run signoff/gumbal.toml` with gumbal_co
 | Chosen code | 1 to 14 | 3 | 2 | 9 | 10 | 5 | met |
 | Chosen code, 30 samples | 1 to 14 | 2 to 4 | 1 to 3 | | 7 to 13 | | met |
 
-The noise rows miss their limits at the three hot corners, and the row at 2.45 GHz also at tt (5.09 dB). The lock records them as out of reach with three attempt records (doc/attempts/), and signoff/pending lists both with these figures, so `signoff run` ends in SIGNOFF OPEN for this configuration. The blocking term is the CS device, whose drain noise at its 22 uA/um is 1.96 times 4kT gm at 0.9 GHz (`make cs-noise`). Revision 4 took the phase error at ss_cold from 8.66 to 4.93 deg (6.68 deg at worst over 30 samples) at a cost of 0.08 to 0.16 dB of S11, up to 0.11 dB of gain and 0.03 to 0.09 dB of NF at 2.45 GHz (doc/design_notes.rst, section 11). The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught and a core gain of 14.1 to 17.4 dB at 2.45 GHz on ideal bias lines (benches/core.sp). `make check` prints the pending list. The CG and the CS share one row of 40 um units, S G S G SS G SS G S G S, with both centroids at the row centre and ten diffusion breaks (datasheet, section 13). The datasheet, doc/datasheet.rst, gives the operating point per corner, the noise breakdown by device, the trim codes at every corner and crossing, the model and its fit, plots, and the changes from the reference design. The drawn core is shown below (doc/gumbal_core_layout.png, 180.2 x 143.6 um).
+The noise rows miss their limits at the three hot corners, and the row at 2.45 GHz also at tt (5.09 dB). The lock records them as out of reach with three attempt records (doc/attempts/), and signoff/pending lists both with these figures, so `signoff run` ends in SIGNOFF OPEN for this configuration. The blocking term is the CS device, whose drain noise at its 22 uA/um is 1.96 times 4kT gm at 0.9 GHz (`make cs-noise`). Revision 4 took the phase error at ss_cold from 8.66 to 4.93 deg (6.68 deg at worst over 30 samples) at a cost of 0.08 to 0.16 dB of S11, up to 0.11 dB of gain and 0.03 to 0.09 dB of NF at 2.45 GHz (doc/design_notes.rst, section 11). The core alone passes its own configuration, `signoff run signoff/gumbal_core.toml`, with SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught and a core gain of 14.1 to 17.4 dB at 2.45 GHz on ideal bias lines (benches/core.sp). `make check` prints the pending list. The CG and the CS share one row of 40 um units, S G S G SS G SS G S G S, with both centroids at the row centre and ten diffusion breaks (datasheet, section 13). The datasheet, doc/datasheet.rst, gives the operating point per corner, the noise breakdown by device, the trim codes at every corner and crossing, the model and its fit, plots, and the changes from the reference design. The drawn core is shown below (doc/gumbal_core_layout.png, 178.7 x 142.3 um).
 
 The balance calibration of the plan's section 11 is built in part. Its front end (lna/gumbal_det.spice, lna/gumbal_cmp.spice) runs as schematic beside the LNA with the core extracted, and its logic (rtl/gumbal_cal.sv) runs against a real-number model of that front end. The front-end figures below come from the same sign-off run, at the five lock corners, and the logic's from its testbench and the stock OpenROAD flow.
 
