@@ -127,7 +127,7 @@ The other targets are the following.
 | `make cal-tables` | rewrites the testbench's model tables in tests/cases/cal_tables/ from the last whole sign-off run |
 | `make cal-png` | redraws doc/gumbal_cal_layout.png from the last `make cal-flow` |
 
-`.ci/run` installs what CI needs and calls `make`, then `make check`. It expects the stock OpenROAD flow at `$FLOW_HOME` (/opt/orfs/flow when unset). Only pytest and matplotlib (for the tests of `make plots`) are taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model. On this machine `.ci/run` took 24 min 20 s of wall time on 8 cores, in a clean clone with an empty HOME, about 16 min more than before the calibration benches, the flow and the 60 comparator mismatch runs were added.
+`.ci/run` installs what CI needs and calls `make`, then `make check`. It expects the stock OpenROAD flow at `$FLOW_HOME` (/opt/orfs/flow when unset). Only pytest and matplotlib (for the tests of `make plots`) are taken from PyPI. Icarus Verilog 13 (`iverilog -g2012`) runs the model. On this machine `.ci/run` took 20 min 58 s of wall time on 8 cores, in a clean clone with an empty HOME, and `make` alone 7 min 48 s.
 
 ## 5. Tree
 
