@@ -580,7 +580,6 @@ foreach k $switches {
     set ct($k) [mim $size(ct_w) $size(ct_l) [expr {$x0 + $ct_bw / 2.0}] [expr {$ct_bh / 2.0 + 0.5}]]
     set rt_x($k) [expr {$x0 + $ct_bw + 1.5}]
     set rt($k) [res_unit high $size(rhigh_w) $size(rt_l) $rt_x($k) $rt_yc]
-    set last_filter $k
 
     # bottom plate to the tap row
     set bx [expr {[lindex $ct($k) 0 0] + 1.0}]
@@ -1160,7 +1159,7 @@ foreach {y x1} [list [dict get $main rail_top] $rows_x1 \
 }
 
 # VSS plate down to the bottom edge, right of the gate filters
-set vss_x0 [expr {max($fixed_x0, $rt_x($last_filter) + 3.0)}]
+set vss_x0 [expr {max($fixed_x0, $rt_x([lindex $switches end]) + 3.0)}]
 rect m4 $vss_x0 [expr {$gy0 - 0.5}] [expr {$gx1 - 0.5}] $vss_y1
 for {set x [expr {$vss_x0 + 1.0}]} {$x < $gx1 - 1.0} {set x [expr {$x + 4.0}]} {
     stack $x $gy0 0.26 0.26 m1 m4

@@ -141,10 +141,11 @@ XRcs28  VDD CSOUT sky130_fd_pr__res_generic_po w=0.75 l=46.26 r=152
 * fewest that keep the step from code 0 to 1 under 0.75 dB, so that the
 * range reaches the balance points of the cold corners. It is three units
 * and a two-unit series branch, and the switched half-weight pair gives
-* the last half unit, so a trial with HALF low sits half a step lower. A branch of weight k is k units and a switch of k
-* times 120 um. The switches are twice those of revision 2, because their
-* on-resistance limits the reach of the high codes at 85 C. gumbal_bias
-* copies the whole network at 1:40, so the CS current holds over the codes.
+* the last half unit, so a trial with HALF low sits half a step lower. A
+* branch of weight k is k units and a switch of k times 120 um. The
+* switches are twice those of revision 2, because their on-resistance
+* limits the reach of the high codes at 85 C. gumbal_bias copies the whole
+* network at 1:40, so the CS current holds over the codes.
 
 XRf1    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
 XRf2    CSSRC VSS sky130_fd_pr__res_generic_po w=6 l=2.0 r=17.88
