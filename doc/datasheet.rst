@@ -83,7 +83,7 @@ The top cell ``gumbal_lna`` (lna/gumbal_lna.spice) has the following pins, in th
      - enable, active high, 1.8 V CMOS
    * - TRIM3 TRIM2 TRIM1 TRIM0
      - input
-     - trim word, binary, TRIM3 is the MSB, code 8 is the centre code
+     - trim word, chosen at the operating temperature and supply (section 9), binary, TRIM3 is the MSB, code 8 is the centre code
    * - VDD
      - supply
      - 1.62 to 1.98 V
@@ -201,7 +201,7 @@ The five lock corners are the following. R and C name the kit's resistor and cap
      - 85 C
      - high
 
-The table below gives every row of the specification and the project's trim, CS current and half-weight rows at each lock corner, from one whole run of ``signoff run signoff/gumbal.toml`` on revision 4 of the trim with the CG and CS drawn as interdigitated units (spec/values.csv, mark X, model rows M). The two half-weight rows come from ``signoff sim signoff/gumbal.toml half`` at the lock corners on the same netlists (mark X). Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses, with HALF high, and the untrimmed imbalance is printed beside the trimmed one. The headroom rows are in section 7.
+The table below gives every row of the specification and the project's trim, CS current and half-weight rows at each lock corner, from one whole run of ``signoff run signoff/gumbal.toml`` on revision 4 of the trim with the CG and CS drawn as interdigitated units (spec/values.csv, mark X, model rows M). The two half-weight rows come from ``signoff sim signoff/gumbal.toml half`` at the lock corners on the same netlists (mark X). Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses at that corner's own temperature and supply, with HALF high, and the untrimmed imbalance is printed beside the trimmed one. The headroom rows are in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -725,7 +725,7 @@ The drop is furthest above half a step at code 0, where half a unit is the large
 
 The CS replica in gumbal_bias copies the whole network at 1:40. It has a fixed branch of 389 ohm (3.5 units), a half-weight branch of 2720 ohm with a 3 um switch on HALF, branches of 1360/k ohm and switches of 3, 6, 12 and 24 um, and its switch gates take the TRIM pins and HALF directly. The CS gate therefore follows the code and the CS current does not, which the cs_current_codes row checks (2.9 percent at worst at the lock corners, section 7, and 8.5 percent at ff, 1.98 V, -20 C, low R and C in ``make crossings``).
 
-The trim search (trim/search.py, ``make trim``) steps the word through all 16 codes with ``alter`` on one mismatch draw, with HALF high, and chooses the code with the smallest imbalance at 2.45 GHz. It also prints step_max_db, the largest change of the signed imbalance (OUTP over OUTN in dB) between neighbouring codes. The chosen codes are the following, from the sign-off run at the lock corners and in its three mismatch runs, from a second set of 30 seeds at the same corners (``signoff sim signoff/gumbal.toml trim --corner tt,ss_cold,ff_hot_rclow --samples 30 --seed 1000``), from ``make crossings`` at the six crossings of the specification's ranges, and from a mismatch run of 30 samples at the crossing with the largest phase error (``signoff sim scripts/crossings.toml trim --corner ff_cold_rchigh --samples 30``), all with the core extracted (mark X). ``make trim-codes`` prints the lock corners, the locked mismatch runs and the crossings.
+The trim search (trim/search.py, ``make trim``) steps the word through all 16 codes with ``alter`` on one mismatch draw, with HALF high, and chooses the code with the smallest imbalance at 2.45 GHz. The imbalance and phase error rows hold with the code chosen at the part's own temperature and supply. A code chosen once at 27 C and 1.8 V and held over the supply and temperature ranges fails the 1.0 dB imbalance row under mismatch at ss, 1.62 V, 85 C, low R and C. The search also prints step_max_db, the largest change of the signed imbalance (OUTP over OUTN in dB) between neighbouring codes. The chosen codes are the following, from the sign-off run at the lock corners and in its three mismatch runs, from a second set of 30 seeds at the same corners (``signoff sim signoff/gumbal.toml trim --corner tt,ss_cold,ff_hot_rclow --samples 30 --seed 1000``), from ``make crossings`` at the six crossings of the specification's ranges, and from a mismatch run of 30 samples at the crossing with the largest phase error (``signoff sim scripts/crossings.toml trim --corner ff_cold_rchigh --samples 30``), all with the core extracted (mark X). ``make trim-codes`` prints the lock corners, the locked mismatch runs and the crossings.
 
 .. list-table::
    :header-rows: 1

@@ -42,7 +42,7 @@ The top cell `gumbal_lna` (lna/gumbal_lna.spice) has these pins, in this order.
 | OUTN | output | inverting output (CS path), 200 fF mixer load |
 | IBIAS | input | 20 uA reference current, sunk into the IP, sets the follower current |
 | EN | input | enable, active high, 1.8 V CMOS |
-| TRIM3 TRIM2 TRIM1 TRIM0 | input | trim word, binary, TRIM3 is the MSB, code 8 is the centre |
+| TRIM3 TRIM2 TRIM1 TRIM0 | input | trim word, chosen at the operating temperature and supply (datasheet, section 9), binary, TRIM3 is the MSB, code 8 is the centre |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and return |
 
@@ -50,7 +50,7 @@ A source with a DC path to ground would steal the CG current, so every testbench
 
 ## 3. Results
 
-The following figures come from `signoff run signoff/gumbal.toml` with gumbal_core extracted (Magic capacitance extraction, fingers merged and resistor contact heads added by `make extract`) and gumbal_bias and gumbal_sf as schematics. The two model rows come from the behavioural model (model/gumbal_lna.sv) in Icarus, with its parameters fitted at the same corner from those netlists. Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses at each corner, with the half-weight segment on, and the mismatch figures are the worst of 30 fixed-seed samples at each of tt, ss_cold and ff_hot_rclow. The rows below the transient gain are the project's own. The last two rows, the CS cascode margin and the half-weight drop (benches/half.sp), come from `signoff sim` of the headroom and half benches on the same netlists.
+The following figures come from `signoff run signoff/gumbal.toml` with gumbal_core extracted (Magic capacitance extraction, fingers merged and resistor contact heads added by `make extract`) and gumbal_bias and gumbal_sf as schematics. The two model rows come from the behavioural model (model/gumbal_lna.sv) in Icarus, with its parameters fitted at the same corner from those netlists. Gain, NF and S11 are at code 8, imbalance and phase error at the code that the trim search chooses at each corner, at that corner's own temperature and supply, with the half-weight segment on, and the mismatch figures are the worst of 30 fixed-seed samples at each of tt, ss_cold and ff_hot_rclow. The rows below the transient gain are the project's own. The last two rows, the CS cascode margin and the half-weight drop (benches/half.sp), come from `signoff sim` of the headroom and half benches on the same netlists.
 
 | Row | Limit | tt | ss_cold | ss_hot_rclow | ff_hot_rclow | ff_hot_rchigh | Status |
 |---|---|---|---|---|---|---|---|
